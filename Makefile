@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := sar_boot sar_dac sar_drv sar_trimsw sar_topsw sar_vmid sar_cmp sar_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# xschem exits without a netlist where HOME has no .xschem folder, so it gets a home of its own
+XSCHEM := HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -x -q -n -s \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all build netlist test unit clean
+
+all: build
+	signoff sim signoff/stoat_sar.toml convert --corner tt --out build/run/make -j 1 || true
+	@sed -n '/^Trim code/,/^max_err_lsb/p' build/run/make/spec/convert/tt/command.log
+	@grep -q '^max_err_lsb' build/run/make/spec/convert/tt/command.log
+
+build: netlist cosim
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/xhome/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@
+
+cells/sar_dac.sch: cells/sar_dac.py
+	python3 $<
+
+unit:
+	python3 -m unittest discover -s tests -t . -v
+
+test: build unit
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
+
+clean:
+	rm -rf build
+
+# controller build rules
+include rtl/rtl.mk

@@ -1,0 +1,100 @@
+"""Whole macro on transistors converting known DC levels; prints the worst code error."""
+
+import sys
+
+from simulate import Corner, run, upper_levels
+
+sys.path.insert(0, str(__import__("simulate").ROOT))
+from measure.codes import errors, ideal_code, read_codes  # noqa: E402
+from measure.timing import lags  # noqa: E402
+from measure.waveform import MeasureError, column, read_table  # noqa: E402
+
+PERIOD = 1 / 1.2e6
+CONVERSION = 12 * PERIOD
+LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]
+TRIM_CODE = 8
+EDGE = 20e-9
+STEP_DELAY = 5e-9  # input moves this long after each sampling instant
+
+corner = Corner()
+vdd = corner.vdd
+
+# INPUT SCHEDULE
+# Reset is released between clock edges, the second rising edge after it is the first sampling instant, and each
+# level is applied just after the sampling instant before its own. Two conversions at 0 V and at VREF come first,
+# so the first two changes are full-scale steps right after a sampling instant, one up and one down.
+release = 0.5 * PERIOD
+first_sample = 2 * PERIOD
+inputs = [0.0, vdd] + [vdd * (c + 0.5) / 1024 for c in LEVELS]
+points = [(0.0, inputs[0])]
+for index in range(1, len(inputs)):
+    start = first_sample + (index - 1) * CONVERSION + STEP_DELAY
+    points += [(start, inputs[index - 1]), (start + EDGE, inputs[index])]
+stop = first_sample + (len(inputs) - 1) * CONVERSION + 12 * PERIOD
+pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
+
+code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
+trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
+trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM_CODE >> bit & 1 else 0}" for bit in range(4))
+saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.xana.dac_lsb)", "v(xdut.rst)",
+         "v(xdut.smp)"]
+
+deck = f"""* stoat_sar conversion of DC levels
+.include "{corner.header}"
+.include "{corner.netlist}"
+{upper_levels()}
+
+* SUPPLIES AND BIAS
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+vvref vref 0 {vdd}
+ibias vdda ibias 100n
+
+* CLOCK, RESET AND INPUT
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vdd})
+rrst rst_source rst_n 50
+vin vin_source 0 pwl({pwl})
+rin vin_source vin 1k
+{trim_sources}
+
+xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar
+
+.save {" ".join(saved)}
+.options klu reltol=1e-3
+.tran 1n {stop:.6e} 0 50n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt {" ".join(saved)}
+.endc
+.end
+"""
+run(corner, "convert", deck)
+
+try:
+    table = read_table(corner.folder / "convert.txt")
+    codes = read_codes(table, vdd)
+    ideals = [ideal_code(volts, vdd) for volts in inputs]
+    error = errors(codes, ideals)
+    top, lsb = column(table, "v(xdut.xana.dac_top)"), column(table, "v(xdut.xana.dac_lsb)")
+    smp_lags = lags(column(table, "time"), column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)"), vdd / 2)
+except MeasureError as problem:
+    sys.exit(f"convert: {problem}")
+
+print(f"Trim code {TRIM_CODE} (nominal), corner {corner.name}")
+print(f"{'level':>6} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6}")
+for volts, ideal, code, wrong in zip(inputs, ideals, codes, error):
+    print(f"{'':>6} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d}")
+print(f"trim_code = {TRIM_CODE}")
+print(f"max_err_lsb = {max(abs(value) for value in error[2:])}")
+print(f"hold_err_lsb = {max(abs(value) for value in error[:2])}")
+for level, code in zip(LEVELS, codes[2:]):
+    print(f"code_{level} = {code}")
+print(f"top_past_rail_v = {max(max(top) - vdd, -min(top), 0):.4f}")
+print(f"lsb_past_rail_v = {max(max(lsb) - vdd, -min(lsb), 0):.4f}")
+print(f"smp_lag_ns = {min(smp_lags) * 1e9:.3f}")
+print(f"smp_lag_max_ns = {max(smp_lags) * 1e9:.3f}")
+print(f"dac_top spans {min(top):.4f} to {max(top):.4f} V and dac_lsb {min(lsb):.4f} to {max(lsb):.4f} V")

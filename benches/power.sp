@@ -1,0 +1,38 @@
+* stoat_sar power over three conversions at one level
+.include ../spice/sar_analog.spice
+.include ../spice/stoat_sar.spice
+
+.param period={1/1.2e6}
+
+* SUPPLIES AND BIAS
+* The bias current is drawn from the analog supply, so i(vvdda) counts it.
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+vvref vref 0 {vdd}
+ibias vdda ibias 100n
+
+* CLOCK, RESET AND INPUT
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {period/2} 0 {period/2+2n} {vdd})
+rrst rst_source rst_n 50
+vin vin_source 0 {vdd*511.5/1024}
+rin vin_source vin 1k
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xdut vin vref vdda vddd 0 ibias clk rst_n trim3 trim2 trim1 trim0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid stoat_sar
+
+.save i(vvdda) i(vvddd) i(vvref)
+.options klu
+.tran 1n {51*period} 0 50n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt i(vvdda) i(vvddd) i(vvref)
+.endc
+.end

@@ -1,0 +1,43 @@
+"""Runs one ngspice deck of a command bench in the run folder that signoff gives it."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.name = os.environ.get("SIGNOFF_CORNER", "")
+        except KeyError as missing:
+            sys.exit(f"{missing} is not set: run this bench through signoff")
+
+
+def upper_levels():
+    """The hand-written levels, with the project's root put in for the controller's library."""
+    return "\n".join((ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+                     for name in ("sar_analog.spice", "stoat_sar.spice"))
+
+
+def run(corner, name, text):
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if re.search(r"^\s*(Error|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|Transient op", line)]
+    if done.returncode != 0 or trouble:
+        print(text[-4000:])
+        sys.exit(f"ngspice failed on {deck}: {trouble[0] if trouble else f'exit {done.returncode}'}")
+    return text
