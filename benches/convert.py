@@ -85,9 +85,9 @@ except MeasureError as problem:
     sys.exit(f"convert: {problem}")
 
 print(f"Trim code {TRIM_CODE} (nominal), corner {corner.name}")
-print(f"{'level':>6} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6}")
-for volts, ideal, code, wrong in zip(inputs, ideals, codes, error):
-    print(f"{'':>6} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d}")
+print(f"{'level':>8} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6}")
+for label, volts, ideal, code, wrong in zip(["0 V", "VREF", *map(str, LEVELS)], inputs, ideals, codes, error):
+    print(f"{label:>8} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d}")
 print(f"trim_code = {TRIM_CODE}")
 print(f"max_err_lsb = {max(abs(value) for value in error[2:])}")
 print(f"hold_err_lsb = {max(abs(value) for value in error[:2])}")

@@ -81,3 +81,21 @@ The macro holds about 1,250 transistors, 850 of them in the 37 plate drivers. Th
 20 minutes and was stopped. With KLU, ``reltol=1e-3`` for this deck alone and a 50 ns step limit,
 the ten conversions at tt take 12.6 minutes (17,900 time points), against a budget of 5 minutes.
 The codes were exact in that run. The budget stays open on the list of open items.
+
+``dac_top`` below ground at ff_hot
+----------------------------------
+
+Not a failure yet, but the tightest margin of the first cut. When ``smp`` falls after the
+conversion at VREF, the first trial puts ``dac_top`` about 0.06 V above ground at ff_hot, and for
+a few nanoseconds the plates that go to ground move before those that stay at VREF. ``dac_top``
+then dips to -0.195 V (``convert`` at ff_hot), against the project's 0.2 V row. Matching the
+delays of the two driver paths would buy margin.
+
+Crossings
+---------
+
+``track``, ``boundary`` and ``cmp_noise`` were run once at ff with 85 C and a 1.62 V supply
+(``signoff sim ... --corner ff_hot --at vdd=1.62``). Every row held: sampling error 0.107 LSB,
+``dac_top`` 0.137 V past a rail, ``vmid`` 19.7 mV off mid-rail, noise 0.274 mV rms, untrimmed
+boundary step error 0.186 LSB. Passives against transistors and ``convert`` at the crossings
+were not run.

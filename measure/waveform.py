@@ -1,4 +1,4 @@
-"""Reads ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
+"""Reads ngspice wrdata tables written with wr_singlescale and wr_vecnames. Lines that start with # are skipped."""
 
 import math
 from pathlib import Path
@@ -12,7 +12,7 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if len(rows) < 3:
         raise MeasureError(f"{path}: too few rows")
     names = [name.lower() for name in rows[0]]
