@@ -76,11 +76,17 @@ holds ``rst_n`` low across one rising clock edge.
 Whole-macro run time
 --------------------
 
-The macro holds about 1,250 transistors, 850 of them in the 37 plate drivers. The first
-``convert`` run at tt, with ``reltol=1e-4`` and a 10 ns step limit, had not finished after
-20 minutes and was stopped. With KLU, ``reltol=1e-3`` for this deck alone and a 50 ns step limit,
-the ten conversions at tt take 12.6 minutes (17,900 time points), against a budget of 5 minutes.
-The codes were exact in that run. The budget stays open on the list of open items.
+The macro holds about 1,250 transistors, 850 of them in the 37 plate drivers, and every time
+point costs about 40 ms. Two attempts so far:
+
+- ``reltol=1e-4`` and a 10 ns step limit: the ``convert`` run at tt had not finished after
+  20 minutes and was stopped.
+- KLU, ``reltol=1e-3`` for this deck alone and a 50 ns step limit: the ten conversions take
+  12.7 minutes at tt on an idle machine (17,900 time points), and 15 to 16 minutes a corner in
+  the CI run, with exact codes.
+
+The budget of 5 minutes stays open. The next step is a leaner plate driver, since the drivers
+hold two thirds of the devices.
 
 ``dac_top`` below ground at ff_hot
 ----------------------------------
