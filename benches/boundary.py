@@ -1,5 +1,3 @@
-"""Capacitor array with its drivers: DAC steps at the 32-code boundaries, untrimmed."""
-
 import sys
 
 from simulate import ROOT, Corner, run

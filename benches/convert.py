@@ -1,10 +1,8 @@
-"""Whole macro on transistors converting known DC levels; prints the worst code error."""
-
 import sys
 
-from simulate import Corner, run, upper_levels
+from simulate import ROOT, Corner, run, upper_levels
 
-sys.path.insert(0, str(__import__("simulate").ROOT))
+sys.path.insert(0, str(ROOT))
 from measure.codes import errors, ideal_code, read_codes  # noqa: E402
 from measure.timing import lags  # noqa: E402
 from measure.waveform import MeasureError, column, read_table  # noqa: E402

@@ -1,5 +1,3 @@
-"""Analog power over three whole conversions of the power deck."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Runs one ngspice deck of a command bench in the run folder that signoff gives it."""
-
 import os
 import re
 import subprocess

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes sar_dac.sch, the split capacitor array, one kit MIM instance per unit."""
-
 import math
 import sys
 from pathlib import Path

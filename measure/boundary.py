@@ -1,5 +1,3 @@
-"""Steps of the DAC at its 32-code boundaries, in LSB of its own end-point line."""
-
 from .waveform import MeasureError
 
 SEGMENT = 32

@@ -1,5 +1,3 @@
-"""Output codes of a conversion run, and their error against the ideal transfer."""
-
 import math
 
 from .waveform import MeasureError, column, crossings, value_at

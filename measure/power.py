@@ -1,5 +1,3 @@
-"""Average power that supplies deliver over a window of a transient."""
-
 from .waveform import MeasureError, column
 
 

@@ -1,5 +1,3 @@
-"""Delay of one digital signal behind another, edge by edge."""
-
 from .waveform import MeasureError, crossings
 
 

@@ -1,5 +1,3 @@
-"""Reads ngspice wrdata tables written with wr_singlescale and wr_vecnames. Lines that start with # are skipped."""
-
 import math
 from pathlib import Path
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the code tables used by the measurement tests: two conversions (codes 5 and 1018) at 1.8 V."""
-
 from pathlib import Path
 
 VDD = 1.8

@@ -15,7 +15,7 @@ preamplifier with triode loads, a regenerative latch and an output latch.
 ```
   vin ──► sar_boot ──(vin_s, vg)──► sar_drv x37 ──(plates)──► sar_dac ──► dac_top ──► sar_cmp (inp)
                       (from sar_ctrl) ──┤                        │                     ▲      │
-                                        │ bm, bl, rst, smp       └── dac_lsb           │      │ cmp
+                                        │ bm, bl, smp            └── dac_lsb           │      │ cmp
   trim3..0 ──► sar_trimsw x4 ──► trim plates of sar_dac              ▲                 │      ▼
                                                                      │              cmp_ref  sar_ctrl
   ibias ──► sar_bias ──► nb_vmid ──► sar_vmid ──► vmid ──► sar_topsw (rst) ────────────┘   (d_cosim)
