@@ -1,10 +1,8 @@
 import sys
 
-from simulate import ROOT, Corner, run
-
-sys.path.insert(0, str(ROOT))
-from measure.boundary import boundary_codes, steps, worst_step_error  # noqa: E402
-from measure.waveform import MeasureError, column, read_table, value_at  # noqa: E402
+from simulate import Corner, run
+from measure.boundary import boundary_codes, steps, worst_step_error
+from measure.waveform import MeasureError, column, read_table, value_at
 
 NOMINAL_TRIM = 8
 RESET = 1e-6

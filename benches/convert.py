@@ -1,11 +1,9 @@
 import sys
 
-from simulate import ROOT, Corner, run, upper_levels
-
-sys.path.insert(0, str(ROOT))
-from measure.codes import errors, ideal_code, read_codes  # noqa: E402
-from measure.timing import lags  # noqa: E402
-from measure.waveform import MeasureError, column, read_table  # noqa: E402
+from simulate import Corner, run, upper_levels
+from measure.codes import errors, ideal_code, read_codes
+from measure.timing import lags
+from measure.waveform import MeasureError, column, read_table
 
 PERIOD = 1 / 1.2e6
 CONVERSION = 12 * PERIOD

@@ -2,9 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.power import average_power  # noqa: E402
-from measure.waveform import MeasureError, read_table  # noqa: E402
+import simulate  # noqa: F401  puts the project's root on the path
+from measure.power import average_power
+from measure.waveform import MeasureError, read_table
 
 PERIOD = 1 / 1.2e6
 START = 14 * PERIOD  # one whole conversion after the first sampling instant

@@ -6,6 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# measurements live in the project's own package
+sys.path.insert(0, str(ROOT))
+
 
 class Corner:
     def __init__(self):

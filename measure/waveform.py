@@ -10,6 +10,7 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
+    # case tables written by a script carry a comment line
     rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if len(rows) < 3:
         raise MeasureError(f"{path}: too few rows")
