@@ -9,14 +9,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -x -q -n -s \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlist test unit clean
+.PHONY: all build netlist layout picture test unit clean
 
 all: build
 	signoff sim signoff/stoat_sar.toml convert --corner tt --out build/run/make -j 1 || true
 	@sed -n '/^Trim code/,/^max_err_lsb/p' build/run/make/spec/convert/tt/command.log
 	@grep -q '^max_err_lsb' build/run/make/spec/convert/tt/command.log
 
-build: netlist cosim
+build: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -27,6 +27,24 @@ build/netlist/%.spice: cells/%.sch
 
 cells/sar_dac.sch: cells/sar_dac.py
 	python3 $<
+
+# DRAWN ARRAY
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/sar_dac.gds
+
+layout: $(LAYOUT)
+
+# Magic exits 0 after a Tcl error, hence the checks on what it writes
+$(LAYOUT): layout/sar_dac.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@grep '^CENTROID' build/layout/magic.log
+	test -s $@
+	grep -q 'cap_mim_m3_1' build/layout/bridge_alone.spice
+
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $< doc/sar_dac_layout.png
 
 unit:
 	python3 -m unittest discover -s tests -t . -v

@@ -9,13 +9,13 @@ EDGE_UM = 0.15
 
 UNIT_FF = 30.0
 TRIM_RATIO = 0.27
-LSB_WIRE_FF = 5.0        # wire estimate on dac_lsb
-TOP_WIRE_FF = 15.0       # wire estimate on dac_top
+LSB_WIRE_FF = 33.0       # parasitic on dac_lsb in the extracted array, with its drivers (boundary run at tt)
 SWITCH_JUNCTION_FF = 10.0  # trim switches and the lsb reset switch, from their netlists
 
 
+# the drawn array snaps sizes to 0.01 um, so the schematic uses the same grid
 def side_um(capacitance_ff):
-    return round(math.sqrt(capacitance_ff / AREA_FF) - EDGE_UM, 3)
+    return round(math.sqrt(capacitance_ff / AREA_FF) - EDGE_UM, 2)
 
 
 def capacitance_ff(side):
@@ -50,15 +50,6 @@ def capacitor(x, y, top, bottom, side, note=None):
         lines.append(f"T {{{note}}} {x + 30} {y - 10} 0 0 0.2 0.2 {{}}")
 
 
-def wire(x, y, node, value, note):
-    global count
-    count += 1
-    lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=Cw{count} m=1 value={value}f footprint=1206 device=\"wire estimate\"}}")
-    lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{count}t lab={node}}}")
-    lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{count}b lab=vss}}")
-    lines.append(f"T {{{note}}} {x + 30} {y - 10} 0 0 0.2 0.2 {{}}")
-
-
 # MSB UNITS AND SAMPLE-ONLY UNIT
 lines.append("T {MSB units} 0 -120 0 0 0.4 0.4 {}")
 for i in range(31):
@@ -87,9 +78,5 @@ for bit in range(3, -1, -1):
         capacitor(100 * position, 900, "lsb", f"bt{bit}", trim_side,
                   f"{trim:.2f} fF ({TRIM_RATIO} Cu), about 0.24 LSB a step" if position == 0 else None)
         position += 1
-
-# WIRE ESTIMATES
-wire(0, 1200, "top", TOP_WIRE_FF, "dac_top routing over the array")
-wire(200, 1200, "lsb", LSB_WIRE_FF, "dac_lsb routing")
 
 Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch")).write_text("\n".join(lines) + "\n")

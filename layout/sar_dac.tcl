@@ -1,0 +1,403 @@
+snap internal
+set out build/layout
+file mkdir $out
+cd $out
+
+# SIZES
+set unit_side 3.72      ;# 30 fF
+set trim_side 1.86      ;# 0.27 Cu
+set bridge_side 4.00    ;# (32 Cu + Cx_nom)/31, from cells/sar_dac.py
+set pitch_x 6.8
+set pitch_y 5.6
+set track_pitch 0.37
+set track_width 0.14
+
+# DRAWING HELPERS
+proc grid {value} { return [expr {int(round($value * 200))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square via1 $x $y 0.26; square m1 $x $y 0.32; rect m2 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}] }
+proc via2 {x y} { square via2 $x $y 0.32; square m2 $x $y 0.38; square m3 $x $y 0.38 }
+proc via3 {x y} { square via3 $x $y 0.4; square m3 $x $y 0.5; square m4 $x $y 0.5 }
+
+proc tag {name layer x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+# UNIT CELLS FROM THE KIT GENERATOR
+proc draw_mim {name side} {
+    cellname create $name
+    load $name
+    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set parameters w $side
+    dict set parameters l $side
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+    save $name
+}
+
+draw_mim sar_dac_unit $unit_side
+draw_mim sar_dac_trim $trim_side
+draw_mim sar_dac_bridge $bridge_side
+
+# The generator centres its bounding box on the origin. The top plate (met4) sits 0.73 um left
+# of centre whatever the size, and the bottom plate comes up to met4 in a strip on the right.
+set plate_x -0.73
+proc plate_half {side} { return [expr {$side / 2.0 - 0.195}] }
+proc strip_x {side} { return [expr {($side + 1.86) / 2.0 - 0.26}] }
+proc strip_half {side} { return [expr {($side + 0.4) / 2.0 - 0.06}] }
+proc bottom_via_x {side} { return [expr {$side / 2.0 - 0.28}] }
+
+# PLACEMENT
+# The array is 11 by 11 slots around (0, 0). The outer ring holds grounded dummies, the next ring
+# the 31 MSB units and the sample-only unit, and the 7 by 7 core the bridge, the LSB segment with
+# its dummy and the trim units. Every group except the odd unary levels, bl0 and bt0 is made of
+# pairs mirrored through the centre.
+array set slot {}
+for {set i -5} {$i <= 5} {incr i} {
+    for {set j -5} {$j <= 5} {incr j} {
+        if {max(abs($i), abs($j)) == 5} { set slot($i,$j) dummy }
+    }
+}
+
+# MSB ring, in mirrored pairs by distance from the centre
+set ring {}
+for {set i -4} {$i <= 4} {incr i} {
+    for {set j -4} {$j <= 4} {incr j} {
+        if {max(abs($i), abs($j)) == 4 && ($i > 0 || ($i == 0 && $j > 0))} {
+            lappend ring [list [expr {$i * $i + $j * $j}] $i $j]
+        }
+    }
+}
+set ring [lsort -integer -index 0 $ring]
+set unary 0
+foreach pair $ring {
+    lassign $pair distance i j
+    set slot($i,$j) bm$unary
+    incr unary
+    set slot([expr {-$i}],[expr {-$j}]) [expr {$unary < 31 ? "bm$unary" : "bsmp"}]
+    incr unary
+}
+
+# Core. The bridge goes at the edge of the core next to the MSB ring so that dac_top reaches it
+# without crossing dac_lsb. The slot mirrored from it holds a grounded dummy.
+set slot(0,3) bridge
+set slot(0,-3) dummy
+set slot(0,0) bl0
+set core {}
+for {set i 0} {$i <= 3} {incr i} {
+    for {set j -3} {$j <= 3} {incr j} {
+        if {($i > 0 || $j > 0) && ![info exists slot($i,$j)]} {
+            lappend core [list [expr {$i * $i + $j * $j}] $i $j]
+        }
+    }
+}
+set core [lsort -integer -index 0 $core]
+set groups {bt0 bl1 bt1 bl2 bl2 bt2 bt2 bl3 bl3 bl3 bl3 bt3 bt3 bt3 bt3 bl4 bl4 bl4 bl4 bl4 bl4 bl4 bl4}
+foreach pair $core group $groups {
+    lassign $pair distance i j
+    set slot($i,$j) $group
+    set slot([expr {-$i}],[expr {-$j}]) [expr {$group eq "bt0" ? "lsb_dummy" : $group}]
+}
+
+# CENTROID CHECK
+# A gradient of g per pitch moves a group by g times its first moment about the centre, in units
+# times pitches. Mirrored groups have none, and each odd unary level keeps one unit off the centre.
+proc moment {cells} {
+    global slot
+    set x 0.0
+    set y 0.0
+    foreach key [array names slot] {
+        if {[lsearch -exact $cells $slot($key)] >= 0} {
+            lassign [split $key ,] i j
+            set x [expr {$x + $i}]
+            set y [expr {$y + $j}]
+        }
+    }
+    return [expr {hypot($x, $y)}]
+}
+set worst_level 0.0
+for {set level 1} {$level <= 31} {incr level} {
+    set cells {}
+    for {set k 0} {$k < $level} {incr k} { lappend cells bm$k }
+    set worst_level [expr {max($worst_level, [moment $cells])}]
+}
+set worst_bit 0.0
+foreach group {bl4 bl3 bl2 bl1 bl0 bt3 bt2 bt1 bt0} {
+    set worst_bit [expr {max($worst_bit, [moment $group])}]
+}
+puts "CENTROID thermometer levels worst [format %.2f $worst_level], LSB and trim bits worst [format %.2f $worst_bit] unit pitches"
+
+# TOP CELL
+cellname create sar_dac
+load sar_dac
+set instance 0
+
+proc side_of {content} {
+    global unit_side trim_side bridge_side
+    if {$content eq "bridge"} { return $bridge_side }
+    if {[string match bt* $content]} { return $trim_side }
+    return $unit_side
+}
+
+foreach key [lsort [array names slot]] {
+    lassign [split $key ,] i j
+    set content $slot($key)
+    set side [side_of $content]
+    set x [expr {$i * $pitch_x}]
+    set y [expr {$j * $pitch_y}]
+    set cell [expr {$content eq "bridge" ? "sar_dac_bridge" : ($side == $trim_side ? "sar_dac_trim" : "sar_dac_unit")}]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell child 0 0
+    identify c[incr instance]_$content
+}
+
+# DUMMY RING AND VSS GRID
+# Each dummy has its top plate joined to its own bottom strip, so LVS drops it as shorted.
+set edge_y [expr {5.5 * $pitch_y}]
+set edge_left [expr {-5 * $pitch_x + $plate_x}]
+set edge_right [expr {5 * $pitch_x + $plate_x}]
+set grid_width 0.6
+foreach key [array names slot] {
+    if {$slot($key) ne "dummy"} continue
+    lassign [split $key ,] i j
+    set x [expr {$i * $pitch_x}]
+    set y [expr {$j * $pitch_y}]
+    rect m4 [expr {$x + $plate_x}] [expr {$y - 0.5}] [expr {$x + [strip_x $unit_side] + 0.24}] [expr {$y + 0.5}]
+    if {abs($j) == 5} {
+        vline m4 [expr {$x + $plate_x}] $y [expr {$j > 0 ? $edge_y : -$edge_y}] $grid_width
+    }
+}
+foreach sign {-1 1} {
+    hline m4 $edge_left $edge_right [expr {$sign * $edge_y}] $grid_width
+}
+foreach x [list $edge_left $edge_right] {
+    vline m4 $x [expr {-$edge_y}] $edge_y $grid_width
+}
+
+# DAC_TOP
+# The MSB ring is joined by a bus outside each of its rows and a strip over each of its columns.
+set top_y [expr {4.5 * $pitch_y}]
+set top_left [expr {-4 * $pitch_x + $plate_x}]
+set top_right [expr {4 * $pitch_x + $plate_x}]
+foreach key [array names slot] {
+    lassign [split $key ,] i j
+    if {max(abs($i), abs($j)) != 4} continue
+    set x [expr {$i * $pitch_x + $plate_x}]
+    if {abs($j) == 4} {
+        vline m4 $x [expr {$j * $pitch_y}] [expr {$j > 0 ? $top_y : -$top_y}] 0.6
+    }
+}
+# The lower bus is opened between columns 0 and 1, where dac_lsb and the shield's ground leave
+# the array.
+set opening_left [expr {$plate_x + 0.3}]
+set opening_right [expr {$pitch_x + $plate_x - 0.3}]
+hline m4 $top_left $top_right $top_y 0.5
+hline m4 $top_left $opening_left [expr {-$top_y}] 0.5
+hline m4 $opening_right $top_right [expr {-$top_y}] 0.5
+foreach x [list $top_left $top_right] {
+    vline m4 $x [expr {-$top_y}] $top_y 0.6
+}
+
+# Bridge. Its bottom plate faces dac_lsb, because the bottom plate's parasitic to substrate then
+# only adds to Cx, which the sizing rule and the trim absorb. Facing dac_top, its met3 would sit
+# beside LSB and trim plates, whose drivers would couple onto dac_top past the bridge's attenuation.
+set bridge_x 0.0
+set bridge_y [expr {3 * $pitch_y}]
+vline m4 [expr {$bridge_x + $plate_x}] [expr {$bridge_y + [plate_half $bridge_side]}] [expr {4 * $pitch_y - [plate_half $unit_side]}] 0.6
+
+# SHIELD
+# A grounded met4 ring lies between the core and the MSB ring, opened only where the bridge's top
+# plate goes out to dac_top. Its left arm and floor wrap the bridge's top plate inside the core.
+set shield_x [expr {3.5 * $pitch_x}]
+set shield_y [expr {3.5 * $pitch_y}]
+set shield_width 0.5
+set gap_left [expr {$bridge_x + $plate_x - 1.1}]
+set gap_right [expr {$bridge_x + $plate_x + 1.1}]
+hline m4 [expr {-$shield_x}] $gap_left $shield_y $shield_width
+hline m4 $gap_right $shield_x $shield_y $shield_width
+hline m4 [expr {-$shield_x}] $shield_x [expr {-$shield_y}] $shield_width
+foreach sign {-1 1} {
+    vline m4 [expr {$sign * $shield_x}] [expr {-$shield_y}] $shield_y $shield_width
+}
+set arm_x [expr {-0.5 * $pitch_x}]
+set floor_y [expr {2.5 * $pitch_y}]
+set floor_right [expr {$bridge_x + $plate_x + [plate_half $bridge_side] + 0.65}]
+vline m4 $arm_x $floor_y $shield_y $shield_width
+hline m4 $arm_x $floor_right $floor_y $shield_width
+
+# DAC_LSB
+# Core rows share buses in the row gaps, and two spines in column gaps join the buses.
+set spine_x [expr {2.5 * $pitch_x}]
+set core_left [expr {-3 * $pitch_x + $plate_x - 0.3}]
+set core_right [expr {3 * $pitch_x + $plate_x + 0.3}]
+set bus_gap {-3 -2.5 -2 -2.5 -1 -0.5 0 -0.5 1 1.5 2 1.5 3 2.5}
+foreach row {-2.5 -0.5 1.5} {
+    hline m4 $core_left $core_right [expr {$row * $pitch_y}] 0.5
+}
+set lsb_floor_left [expr {$arm_x - $shield_width / 2.0 - 0.5}]
+set lsb_floor_right [expr {$bridge_x + [strip_x $bridge_side] - 0.24}]
+hline m4 $core_left [expr {$lsb_floor_left - 0.25}] $floor_y 0.5
+hline m4 [expr {$lsb_floor_right + 0.25}] $core_right $floor_y 0.5
+foreach sign {-1 1} {
+    vline m4 [expr {$sign * $spine_x}] [expr {-2.5 * $pitch_y}] $floor_y 0.5
+}
+foreach key [array names slot] {
+    lassign [split $key ,] i j
+    set content $slot($key)
+    if {max(abs($i), abs($j)) > 3 || $content in {bridge dummy}} continue
+    set gap [dict get $bus_gap $j]
+    set side [side_of $content]
+    set x [expr {$i * $pitch_x + $plate_x}]
+    set y [expr {$j * $pitch_y}]
+    set edge [expr {$gap > $j ? $y + [plate_half $side] : $y - [plate_half $side]}]
+    vline m4 $x $edge [expr {$gap * $pitch_y}] 0.6
+}
+vline m4 [expr {$bridge_x + [strip_x $bridge_side]}] [expr {$bridge_y - [strip_half $bridge_side]}] $floor_y 0.48
+
+# BOTTOM PLATES
+# Every bottom plate drops through via2 to its own met2 track, which runs down out of the array.
+# Higher rows take tracks further left, so no jog crosses a track.
+set zone_top [expr {-$edge_y - 3.0}]
+set bus_nets {vss bl4 bl3 bl2 bl1 bt3 bt2 bt1}
+set bus_pitch 0.8
+set index 0
+foreach net $bus_nets {
+    set bus_y($net) [expr {$zone_top - $index * $bus_pitch}]
+    set bus_from($net) 1e9
+    set bus_to($net) -1e9
+    set bus_vias($net) {}
+    incr index
+}
+set zone_bottom [expr {$zone_top - $index * $bus_pitch}]
+set ends {}
+
+proc to_bus {net x} {
+    global bus_y bus_from bus_to bus_vias
+    via1 $x $bus_y($net)
+    lappend bus_vias($net) $x
+    set bus_from($net) [expr {min($bus_from($net), $x)}]
+    set bus_to($net) [expr {max($bus_to($net), $x)}]
+}
+
+for {set i -4} {$i <= 4} {incr i} {
+    for {set j 4} {$j >= -4} {incr j -1} {
+        set content $slot($i,$j)
+        if {$content eq "bridge"} continue
+        set net [expr {$content in {dummy lsb_dummy} ? "vss" : $content}]
+        set side [side_of $content]
+        set x [expr {$i * $pitch_x}]
+        set y [expr {$j * $pitch_y}]
+        set track [expr {$x - 2.45 + (4 - $j) * $track_pitch}]
+        set via [expr {$x + [bottom_via_x $side]}]
+        via2 $via $y
+        hline m2 $track $via $y $track_width
+        if {[info exists bus_y($net)]} {
+            vline m2 $track $y $bus_y($net) $track_width
+            to_bus $net $track
+        } else {
+            vline m2 $track $y $zone_bottom $track_width
+            lappend ends $net $track
+        }
+    }
+}
+
+# DAC_LSB EXIT
+# dac_lsb leaves from the bridge's bottom plate on met1, under the bottom plates of column 0, and
+# comes up to met2 only below the array. The shield ring reaches ground on met4 through the
+# opening in the lower dac_top bus, beside it.
+set exit_x 0.88
+set exit_via [expr {$bridge_x + [bottom_via_x $bridge_side]}]
+via2 $exit_via $bridge_y
+hline m2 $exit_x $exit_via $bridge_y 0.26
+via1 $exit_x $bridge_y
+vline m1 $exit_x $bridge_y [expr {$zone_top + 0.8}] 0.2
+via1 $exit_x [expr {$zone_top + 0.8}]
+vline m2 $exit_x [expr {$zone_top + 0.8}] $zone_bottom $track_width
+lappend ends lsb $exit_x
+vline m4 [expr {0.5 * $pitch_x}] [expr {-$shield_y}] [expr {-$edge_y}] $shield_width
+
+# VSS GRID TO THE BUS
+# The via stack is staggered so that no two cuts sit on top of each other.
+foreach x [list $edge_left $edge_right] {
+    vline m4 $x [expr {-$edge_y}] [expr {$bus_y(vss) + 1.2}] $grid_width
+    via3 $x [expr {$bus_y(vss) + 1.2}]
+    vline m3 $x [expr {$bus_y(vss) + 1.2}] [expr {$bus_y(vss) + 0.6}] 0.5
+    via2 $x [expr {$bus_y(vss) + 0.6}]
+    vline m2 $x [expr {$bus_y(vss) + 0.6}] $bus_y(vss) 0.38
+    to_bus vss $x
+}
+
+# Neighbouring tracks of one net meet their bus through one met2 pad, to keep met2 spacing.
+foreach net $bus_nets {
+    set previous ""
+    foreach x [lsort -real $bus_vias($net)] {
+        if {$previous ne "" && $x - $previous < 0.5} {
+            rect m2 [expr {$previous - 0.13}] [expr {$bus_y($net) - 0.23}] [expr {$x + 0.13}] [expr {$bus_y($net) + 0.23}]
+        }
+        set previous $x
+    }
+}
+
+foreach net $bus_nets {
+    set bus_from($net) [expr {$bus_from($net) - 0.6}]
+    hline m1 $bus_from($net) $bus_to($net) $bus_y($net) 0.32
+}
+
+# PORTS
+tag top m4 0 $top_y
+foreach {net x} $ends {
+    tag $net m2 $x $zone_bottom
+}
+foreach net $bus_nets {
+    tag $net m1 $bus_from($net) $bus_y($net)
+}
+set order [list top lsb]
+for {set k 30} {$k >= 0} {incr k -1} { lappend order bm$k }
+lappend order bsmp bl4 bl3 bl2 bl1 bl0 bt3 bt2 bt1 bt0 vss
+set number 0
+foreach net $order {
+    select clear
+    findlabel $net
+    port make [incr number]
+}
+select clear
+
+# SAVE
+select top cell
+save sar_dac
+gds write sar_dac.gds
+
+# BRIDGE ALONE
+# The coupling bench subtracts this extraction, so that the bridge's own plate fringe is not
+# counted as coupling from dac_lsb to dac_top.
+draw_mim bridge_alone $bridge_side
+square m4 $plate_x 0 0.4
+tag top m4 $plate_x 0
+square m4 [strip_x $bridge_side] 0 0.4
+tag lsb m4 [strip_x $bridge_side] 0
+select top cell
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o bridge_alone.spice
+quit -noprompt
