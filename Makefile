@@ -35,7 +35,7 @@ LAYOUT := build/layout/sar_dac.gds
 layout: $(LAYOUT)
 
 # Magic exits 0 after a Tcl error, hence the checks on what it writes
-$(LAYOUT): layout/sar_dac.tcl
+$(LAYOUT): layout/sar_dac.tcl cells/sar_dac.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
@@ -58,3 +58,13 @@ clean:
 
 # controller build rules
 include rtl/rtl.mk
+
+# RUNS OUTSIDE CI
+# Each writes its table to build/, which doc/ quotes with the date and the command.
+.PHONY: crossings trim-sweep
+
+crossings: build
+	python3 benches/crossings.py --cores $(shell nproc)
+
+trim-sweep: build
+	python3 benches/trim_sweep.py --cores $(shell nproc)

@@ -2,7 +2,7 @@ import re
 import sys
 
 from simulate import ROOT, Corner, run
-from measure.waveform import MeasureError
+from measure.coupling import coupling
 
 FREQUENCY = 1e6
 PORTS = ["top", "lsb", *[f"bm{i}" for i in range(30, -1, -1)], "bsmp", *[f"bl{bit}" for bit in range(4, -1, -1)],
@@ -46,19 +46,15 @@ vb_lsb b_lsb 0 dc 0 ac 1
 
 .control
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-let array_ff = abs(i(va_top)) / (2 * pi * {FREQUENCY:g}) * 1e15
-let bridge_ff = abs(i(vb_top)) / (2 * pi * {FREQUENCY:g}) * 1e15
-print array_ff bridge_ff
+let array_current = abs(i(va_top))
+let bridge_current = abs(i(vb_top))
+print array_current bridge_current
 .endc
 .end
 """
 
-log = run(corner, "coupling", deck)
-values = dict(re.findall(r"^(array_ff|bridge_ff)\s*=\s*(\S+)", log, re.MULTILINE))
-if set(values) != {"array_ff", "bridge_ff"}:
-    raise MeasureError("coupling: ngspice printed no capacitance")
-array_ff = float(values["array_ff"])
-bridge_ff = float(values["bridge_ff"])
+run(corner, "coupling", deck)
+array_ff, bridge_ff, coupling_ff = coupling(corner.folder / "coupling.log", FREQUENCY)
 print(f"lsb_to_top_ff = {array_ff:.4f}")
 print(f"bridge_alone_ff = {bridge_ff:.4f}")
-print(f"coupling_ff = {array_ff - bridge_ff:.4f}")
+print(f"coupling_ff = {coupling_ff:.4f}")

@@ -3,31 +3,42 @@ import math
 import sys
 from pathlib import Path
 
-# Kit MIM: C = 2 fF/um2 x (W + 0.15)(L + 0.15) at nominal
+# Kit MIM at nominal: 2 fF/um2 of area and 0.19 fF/um of perimeter
 AREA_FF = 2.0
-EDGE_UM = 0.15
+PERIMETER_FF = 0.19
 
-UNIT_FF = 30.0
+UNIT_SIDE = 3.72         # about 30 fF, the LSB units and the mismatch figure are drawn at this size
 TRIM_RATIO = 0.27
-LSB_WIRE_FF = 33.0       # parasitic on dac_lsb in the extracted array, with its drivers (boundary run at tt)
+# Effective parasitic on dac_lsb, set from the boundary run on the extracted array at tt so that the
+# untrimmed step lands near 1 LSB (0.94 with this value). The extraction of the array alone puts
+# 27 fF from dac_lsb to ground.
+LSB_WIRE_FF = 24.0
 SWITCH_JUNCTION_FF = 10.0  # trim switches and the lsb reset switch, from their netlists
 
 
-# the drawn array snaps sizes to 0.01 um, so the schematic uses the same grid
-def side_um(capacitance_ff):
-    return round(math.sqrt(capacitance_ff / AREA_FF) - EDGE_UM, 2)
-
-
 def capacitance_ff(side):
-    return AREA_FF * (side + EDGE_UM) ** 2
+    return AREA_FF * side ** 2 + PERIMETER_FF * 4 * side
 
 
-unit_side = side_um(UNIT_FF)
-trim_side = side_um(TRIM_RATIO * UNIT_FF)
+# the drawn array snaps sizes to 0.01 um, so the schematic uses the same grid
+def side_um(target_ff):
+    exact = (-PERIMETER_FF * 4 + math.sqrt((PERIMETER_FF * 4) ** 2 + 4 * AREA_FF * target_ff)) / (2 * AREA_FF)
+    return min((round(exact, 2) + step for step in (-0.01, 0.0, 0.01)), key=lambda side: abs(capacitance_ff(side) - target_ff))
+
+
+unit_side = UNIT_SIDE
 unit = capacitance_ff(unit_side)
+half_side = side_um(unit / 2)
+trim_side = side_um(TRIM_RATIO * unit)
 trim = capacitance_ff(trim_side)
+trim_half_side = side_um(trim / 2)
 extra_nominal = LSB_WIRE_FF + SWITCH_JUNCTION_FF + 8 * trim
 bridge_side = side_um((32 * unit + extra_nominal) / 31)
+
+if "--sizes" in sys.argv:
+    for name in ("unit_side", "half_side", "trim_side", "trim_half_side", "bridge_side"):
+        print(f"{name} {globals()[name]:.2f}")
+    sys.exit()
 
 ports = ["top", "lsb", *[f"bm{i}" for i in range(30, -1, -1)], "bsmp", *[f"bl{i}" for i in range(4, -1, -1)],
          *[f"bt{i}" for i in range(3, -1, -1)], "vss"]
@@ -51,10 +62,13 @@ def capacitor(x, y, top, bottom, side, note=None):
 
 
 # MSB UNITS AND SAMPLE-ONLY UNIT
-lines.append("T {MSB units} 0 -120 0 0 0.4 0.4 {}")
+lines.append("T {MSB units, each as two halves mirrored through the array's centre} 0 -120 0 0 0.4 0.4 {}")
 for i in range(31):
-    capacitor(100 * i, 0, "top", f"bm{i}", unit_side, f"{unit:.1f} fF unit, top plate on dac_top" if i == 0 else None)
-capacitor(3100, 0, "top", "bsmp", unit_side, "sample-only unit keeps the gain at 32 Cu")
+    for half in range(2):
+        capacitor(100 * (2 * i + half), 0, "top", f"bm{i}", half_side,
+                  f"half of a {2 * capacitance_ff(half_side):.1f} fF unit, top plate on dac_top" if i == 0 and half == 0 else None)
+for half in range(2):
+    capacitor(100 * (62 + half), 0, "top", "bsmp", half_side, "sample-only unit keeps the gain at 32 Cu" if half == 0 else None)
 
 # BRIDGE
 lines.append("T {Bridge} 0 180 0 0 0.4 0.4 {}")
@@ -66,17 +80,20 @@ lines.append("T {LSB segment} 0 480 0 0 0.4 0.4 {}")
 position = 0
 for bit in range(4, -1, -1):
     for copy in range(2 ** bit):
-        capacitor(100 * position, 600, "lsb", f"bl{bit}", unit_side, f"bit {bit}, {2 ** bit} units" if copy == 0 else None)
+        capacitor(100 * position, 600, "lsb", f"bl{bit}", unit_side, f"bit {bit}, {2 ** bit} units of {unit:.1f} fF" if copy == 0 else None)
         position += 1
 capacitor(100 * position, 600, "lsb", "vss", unit_side, "dummy unit")
 
 # TRIM ARRAY
 lines.append("T {Trim array} 0 780 0 0 0.4 0.4 {}")
 position = 0
-for bit in range(3, -1, -1):
+for bit in range(3, 0, -1):
     for copy in range(2 ** bit):
         capacitor(100 * position, 900, "lsb", f"bt{bit}", trim_side,
-                  f"{trim:.2f} fF ({TRIM_RATIO} Cu), about 0.24 LSB a step" if position == 0 else None)
+                  f"{trim:.2f} fF ({trim / unit:.3f} Cu), about 0.24 LSB a step" if position == 0 else None)
         position += 1
+for half in range(2):
+    capacitor(100 * position, 900, "lsb", "bt0", trim_half_side, "bt0 as two halves, mirrored in the array" if half == 0 else None)
+    position += 1
 
 Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch")).write_text("\n".join(lines) + "\n")

@@ -1,16 +1,17 @@
 snap internal
 set out build/layout
 file mkdir $out
-cd $out
 
 # SIZES
-set unit_side 3.72      ;# 30 fF
-set trim_side 1.86      ;# 0.27 Cu
-set bridge_side 4.00    ;# (32 Cu + Cx_nom)/31, from cells/sar_dac.py
+# The schematic script gives every size, so the drawing and the schematic cannot drift apart.
+foreach {name value} [exec python3 cells/sar_dac.py --sizes] { set $name $value }
 set pitch_x 6.8
 set pitch_y 5.6
-set track_pitch 0.37
+set track_pitch 0.35
 set track_width 0.14
+set track_start -4.6    ;# column centre to the first track, clear of the dac_top strips
+
+cd $out
 
 # DRAWING HELPERS
 proc grid {value} { return [expr {int(round($value * 200))}] }
@@ -55,9 +56,10 @@ proc draw_mim {name side} {
     save $name
 }
 
-draw_mim sar_dac_unit $unit_side
-draw_mim sar_dac_trim $trim_side
-draw_mim sar_dac_bridge $bridge_side
+set cell_of [dict create unit sar_dac_unit half sar_dac_half trim sar_dac_trim trim_half sar_dac_trim_half bridge sar_dac_bridge]
+dict for {kind cell} $cell_of {
+    draw_mim $cell [set ${kind}_side]
+}
 
 # The generator centres its bounding box on the origin. The top plate (met4) sits 0.73 um left
 # of centre whatever the size, and the bottom plate comes up to met4 in a strip on the right.
@@ -68,41 +70,53 @@ proc strip_half {side} { return [expr {($side + 0.4) / 2.0 - 0.06}] }
 proc bottom_via_x {side} { return [expr {$side / 2.0 - 0.28}] }
 
 # PLACEMENT
-# The array is 11 by 11 slots around (0, 0). The outer ring holds grounded dummies, the next ring
-# the 31 MSB units and the sample-only unit, and the 7 by 7 core the bridge, the LSB segment with
-# its dummy and the trim units. Every group except the odd unary levels, bl0 and bt0 is made of
-# pairs mirrored through the centre.
+# The array is 13 by 13 slots around (0, 0). The 7 by 7 core holds the bridge, the LSB segment with
+# its dummy and the trim units. The next two rings hold the 31 MSB units and the sample-only unit,
+# each as two half units mirrored through the centre. Half-size grounded dummies fill the outer
+# ring and eight slots in mirrored pairs: the corners of the outer MSB ring, two slots beside them,
+# and two corners of the inner MSB ring.
 array set slot {}
-for {set i -5} {$i <= 5} {incr i} {
-    for {set j -5} {$j <= 5} {incr j} {
-        if {max(abs($i), abs($j)) == 5} { set slot($i,$j) dummy }
+array set slot_kind {}
+proc put {i j group kind} {
+    global slot slot_kind
+    set slot($i,$j) $group
+    set slot_kind($i,$j) $kind
+}
+
+for {set i -6} {$i <= 6} {incr i} {
+    for {set j -6} {$j <= 6} {incr j} {
+        set ring [expr {max(abs($i), abs($j))}]
+        if {$ring == 6 || "$i,$j" in {5,5 -5,5 5,-5 -5,-5 -4,5 4,-5 4,-4 -4,4}} { put $i $j dummy half }
     }
 }
 
-# MSB ring, in mirrored pairs by distance from the centre
-set ring {}
-for {set i -4} {$i <= 4} {incr i} {
-    for {set j -4} {$j <= 4} {incr j} {
-        if {max(abs($i), abs($j)) == 4 && ($i > 0 || ($i == 0 && $j > 0))} {
-            lappend ring [list [expr {$i * $i + $j * $j}] $i $j]
+set pairs {}
+for {set i -5} {$i <= 5} {incr i} {
+    for {set j -5} {$j <= 5} {incr j} {
+        if {max(abs($i), abs($j)) >= 4 && ![info exists slot($i,$j)] && ($i > 0 || ($i == 0 && $j > 0))} {
+            lappend pairs [list [expr {$i * $i + $j * $j}] $i $j]
         }
     }
 }
-set ring [lsort -integer -index 0 $ring]
+# The sample-only unit takes the two inner corners, where a bottom plate meets both the bus and
+# the side strip and carries about 0.2 fF more wiring than the others.
+set pairs [lsort -integer -index 0 $pairs]
+set corner [lsearch -exact $pairs {32 4 4}]
+set pairs [concat [lreplace $pairs $corner $corner] [list [lindex $pairs $corner]]]
 set unary 0
-foreach pair $ring {
+foreach pair $pairs {
     lassign $pair distance i j
-    set slot($i,$j) bm$unary
-    incr unary
-    set slot([expr {-$i}],[expr {-$j}]) [expr {$unary < 31 ? "bm$unary" : "bsmp"}]
+    set group [expr {$unary < 31 ? "bm$unary" : "bsmp"}]
+    put $i $j $group half
+    put [expr {-$i}] [expr {-$j}] $group half
     incr unary
 }
 
-# Core. The bridge goes at the edge of the core next to the MSB ring so that dac_top reaches it
-# without crossing dac_lsb. The slot mirrored from it holds a grounded dummy.
-set slot(0,3) bridge
-set slot(0,-3) dummy
-set slot(0,0) bl0
+# The bridge goes at the edge of the core next to the MSB rings so that dac_top reaches it without
+# crossing dac_lsb. The LSB dummy takes the slot mirrored from it.
+put 0 3 bridge bridge
+put 0 -3 lsb_dummy unit
+put 0 0 bl0 unit
 set core {}
 for {set i 0} {$i <= 3} {incr i} {
     for {set j -3} {$j <= 3} {incr j} {
@@ -111,79 +125,80 @@ for {set i 0} {$i <= 3} {incr i} {
         }
     }
 }
-set core [lsort -integer -index 0 $core]
 set groups {bt0 bl1 bt1 bl2 bl2 bt2 bt2 bl3 bl3 bl3 bl3 bt3 bt3 bt3 bt3 bl4 bl4 bl4 bl4 bl4 bl4 bl4 bl4}
-foreach pair $core group $groups {
+foreach pair [lsort -integer -index 0 $core] group $groups {
     lassign $pair distance i j
-    set slot($i,$j) $group
-    set slot([expr {-$i}],[expr {-$j}]) [expr {$group eq "bt0" ? "lsb_dummy" : $group}]
+    set kind [expr {$group eq "bt0" ? "trim_half" : ([string match bt* $group] ? "trim" : "unit")}]
+    put $i $j $group $kind
+    put [expr {-$i}] [expr {-$j}] $group $kind
+}
+
+proc side_at {key} {
+    global slot_kind
+    upvar #0 $slot_kind($key)_side side
+    return $side
 }
 
 # CENTROID CHECK
-# A gradient of g per pitch moves a group by g times its first moment about the centre, in units
-# times pitches. Mirrored groups have none, and each odd unary level keeps one unit off the centre.
-proc moment {cells} {
-    global slot
+# Offsets are taken from the centroid of every unary, LSB and trim capacitor, weighted by the kit's
+# nominal capacitance, and rounded to the 5 nm grid. The plate offset is the same in every cell.
+proc weight {side} { return [expr {2.0 * $side * $side + 0.76 * $side}] }
+proc centroid {groups} {
+    global slot pitch_x pitch_y
     set x 0.0
     set y 0.0
+    set total 0.0
     foreach key [array names slot] {
-        if {[lsearch -exact $cells $slot($key)] >= 0} {
-            lassign [split $key ,] i j
-            set x [expr {$x + $i}]
-            set y [expr {$y + $j}]
-        }
+        if {$slot($key) ni $groups} continue
+        lassign [split $key ,] i j
+        set w [weight [side_at $key]]
+        set x [expr {$x + $w * $i * [grid $pitch_x]}]
+        set y [expr {$y + $w * $j * [grid $pitch_y]}]
+        set total [expr {$total + $w}]
     }
-    return [expr {hypot($x, $y)}]
+    return [list [expr {$x / $total}] [expr {$y / $total}]]
 }
-set worst_level 0.0
+set bits {bl4 bl3 bl2 bl1 bl0 bt3 bt2 bt1 bt0}
+set unary_groups {bsmp}
+for {set k 0} {$k < 31} {incr k} { lappend unary_groups bm$k }
+lassign [centroid [concat $unary_groups $bits]] array_x array_y
+proc report {name groups} {
+    global array_x array_y
+    lassign [centroid $groups] x y
+    puts [format "CENTROID %-8s dx %.3f dy %.3f um" $name [expr {round($x - $array_x) * 0.005}] [expr {round($y - $array_y) * 0.005}]]
+}
 for {set level 1} {$level <= 31} {incr level} {
-    set cells {}
-    for {set k 0} {$k < $level} {incr k} { lappend cells bm$k }
-    set worst_level [expr {max($worst_level, [moment $cells])}]
+    report level$level [lrange $unary_groups 1 $level]
 }
-set worst_bit 0.0
-foreach group {bl4 bl3 bl2 bl1 bl0 bt3 bt2 bt1 bt0} {
-    set worst_bit [expr {max($worst_bit, [moment $group])}]
-}
-puts "CENTROID thermometer levels worst [format %.2f $worst_level], LSB and trim bits worst [format %.2f $worst_bit] unit pitches"
+report bsmp bsmp
+foreach bit $bits { report $bit $bit }
 
 # TOP CELL
 cellname create sar_dac
 load sar_dac
 set instance 0
-
-proc side_of {content} {
-    global unit_side trim_side bridge_side
-    if {$content eq "bridge"} { return $bridge_side }
-    if {[string match bt* $content]} { return $trim_side }
-    return $unit_side
-}
-
 foreach key [lsort [array names slot]] {
     lassign [split $key ,] i j
-    set content $slot($key)
-    set side [side_of $content]
     set x [expr {$i * $pitch_x}]
     set y [expr {$j * $pitch_y}]
-    set cell [expr {$content eq "bridge" ? "sar_dac_bridge" : ($side == $trim_side ? "sar_dac_trim" : "sar_dac_unit")}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell child 0 0
-    identify c[incr instance]_$content
+    getcell [dict get $cell_of $slot_kind($key)] child 0 0
+    identify c[incr instance]_$slot($key)
 }
 
-# DUMMY RING AND VSS GRID
+# DUMMIES AND VSS GRID
 # Each dummy has its top plate joined to its own bottom strip, so LVS drops it as shorted.
-set edge_y [expr {5.5 * $pitch_y}]
-set edge_left [expr {-5 * $pitch_x + $plate_x}]
-set edge_right [expr {5 * $pitch_x + $plate_x}]
+set edge_y [expr {6.5 * $pitch_y}]
+set edge_left [expr {-6 * $pitch_x + $plate_x}]
+set edge_right [expr {6 * $pitch_x + $plate_x}]
 set grid_width 0.6
 foreach key [array names slot] {
     if {$slot($key) ne "dummy"} continue
     lassign [split $key ,] i j
     set x [expr {$i * $pitch_x}]
     set y [expr {$j * $pitch_y}]
-    rect m4 [expr {$x + $plate_x}] [expr {$y - 0.5}] [expr {$x + [strip_x $unit_side] + 0.24}] [expr {$y + 0.5}]
-    if {abs($j) == 5} {
+    rect m4 [expr {$x + $plate_x}] [expr {$y - 0.5}] [expr {$x + [strip_x [side_at $key]] + 0.24}] [expr {$y + 0.5}]
+    if {abs($j) == 6} {
         vline m4 [expr {$x + $plate_x}] $y [expr {$j > 0 ? $edge_y : -$edge_y}] $grid_width
     }
 }
@@ -195,38 +210,44 @@ foreach x [list $edge_left $edge_right] {
 }
 
 # DAC_TOP
-# The MSB ring is joined by a bus outside each of its rows and a strip over each of its columns.
+# A bus runs between the two MSB rings above and below the core. The rows above and below reach it
+# with short stubs, and the side columns with a strip over their plates. A bottom plate gains about
+# 0.07 fF from met4 crossing one of its edges and 0.11 fF from the bus along one edge, so a row
+# plate (bus and one stub) and a side plate (strip over both edges) carry nearly the same wiring.
+# The corners carry both, about 0.07 fF more.
 set top_y [expr {4.5 * $pitch_y}]
-set top_left [expr {-4 * $pitch_x + $plate_x}]
-set top_right [expr {4 * $pitch_x + $plate_x}]
+set top_left [expr {-5 * $pitch_x + $plate_x}]
+set top_right [expr {5 * $pitch_x + $plate_x}]
 foreach key [array names slot] {
     lassign [split $key ,] i j
-    if {max(abs($i), abs($j)) != 4} continue
-    set x [expr {$i * $pitch_x + $plate_x}]
-    if {abs($j) == 4} {
-        vline m4 $x [expr {$j * $pitch_y}] [expr {$j > 0 ? $top_y : -$top_y}] 0.6
+    if {abs($j) in {4 5} && abs($i) <= 4 && $slot($key) ne "dummy"} {
+        vline m4 [expr {$i * $pitch_x + $plate_x}] [expr {$j * $pitch_y}] [expr {$j > 0 ? $top_y : -$top_y}] 0.5
     }
 }
-# The lower bus is opened between columns 0 and 1, where dac_lsb and the shield's ground leave
-# the array.
-set opening_left [expr {$plate_x + 0.3}]
-set opening_right [expr {$pitch_x + $plate_x - 0.3}]
-hline m4 $top_left $top_right $top_y 0.5
-hline m4 $top_left $opening_left [expr {-$top_y}] 0.5
-hline m4 $opening_right $top_right [expr {-$top_y}] 0.5
-foreach x [list $top_left $top_right] {
-    vline m4 $x [expr {-$top_y}] $top_y 0.6
+foreach sign {-1 1} {
+    vline m4 [expr {$sign * 5 * $pitch_x + $plate_x}] [expr {-$top_y}] $top_y 0.5
 }
+# The inner side strips stop short of the dummy corners, past the last plate by as much as the
+# strip reaches beyond any other plate.
+foreach sign {-1 1} {
+    vline m4 [expr {$sign * 4 * $pitch_x + $plate_x}] [expr {-$sign * (3 * $pitch_y + 2.1)}] [expr {$sign * $top_y}] 0.5
+}
+# The lower bus is opened in the gap between columns 0 and 1, where the shield's ground leaves the
+# array. The opening lies along no plate and over no MSB track.
+set ground_x [expr {0.5 * $pitch_x}]
+hline m4 $top_left $top_right $top_y 0.5
+hline m4 $top_left [expr {$ground_x - 0.75}] [expr {-$top_y}] 0.5
+hline m4 [expr {$ground_x + 0.75}] $top_right [expr {-$top_y}] 0.5
 
 # Bridge. Its bottom plate faces dac_lsb, because the bottom plate's parasitic to substrate then
 # only adds to Cx, which the sizing rule and the trim absorb. Facing dac_top, its met3 would sit
 # beside LSB and trim plates, whose drivers would couple onto dac_top past the bridge's attenuation.
 set bridge_x 0.0
 set bridge_y [expr {3 * $pitch_y}]
-vline m4 [expr {$bridge_x + $plate_x}] [expr {$bridge_y + [plate_half $bridge_side]}] [expr {4 * $pitch_y - [plate_half $unit_side]}] 0.6
+vline m4 [expr {$bridge_x + $plate_x}] [expr {$bridge_y + [plate_half $bridge_side]}] [expr {4 * $pitch_y - [plate_half $half_side]}] 0.6
 
 # SHIELD
-# A grounded met4 ring lies between the core and the MSB ring, opened only where the bridge's top
+# A grounded met4 ring lies between the core and the MSB rings, opened only where the bridge's top
 # plate goes out to dac_top. Its left arm and floor wrap the bridge's top plate inside the core.
 set shield_x [expr {3.5 * $pitch_x}]
 set shield_y [expr {3.5 * $pitch_y}]
@@ -263,10 +284,9 @@ foreach sign {-1 1} {
 }
 foreach key [array names slot] {
     lassign [split $key ,] i j
-    set content $slot($key)
-    if {max(abs($i), abs($j)) > 3 || $content in {bridge dummy}} continue
+    if {max(abs($i), abs($j)) > 3 || $slot($key) in {bridge dummy}} continue
     set gap [dict get $bus_gap $j]
-    set side [side_of $content]
+    set side [side_at $key]
     set x [expr {$i * $pitch_x + $plate_x}]
     set y [expr {$j * $pitch_y}]
     set edge [expr {$gap > $j ? $y + [plate_half $side] : $y - [plate_half $side]}]
@@ -276,9 +296,11 @@ vline m4 [expr {$bridge_x + [strip_x $bridge_side]}] [expr {$bridge_y - [strip_h
 
 # BOTTOM PLATES
 # Every bottom plate drops through via2 to its own met2 track, which runs down out of the array.
-# Higher rows take tracks further left, so no jog crosses a track.
+# Higher rows take tracks further left, so no jog crosses a track. Every net drawn in more than
+# one piece meets its own met1 bus below the array.
 set zone_top [expr {-$edge_y - 3.0}]
-set bus_nets {vss bl4 bl3 bl2 bl1 bt3 bt2 bt1}
+set bus_nets {vss bl4 bl3 bl2 bl1 bt3 bt2 bt1 bt0 bsmp}
+for {set k 30} {$k >= 0} {incr k -1} { lappend bus_nets bm$k }
 set bus_pitch 0.8
 set index 0
 foreach net $bus_nets {
@@ -299,15 +321,15 @@ proc to_bus {net x} {
     set bus_to($net) [expr {max($bus_to($net), $x)}]
 }
 
-for {set i -4} {$i <= 4} {incr i} {
-    for {set j 4} {$j >= -4} {incr j -1} {
+for {set i -5} {$i <= 5} {incr i} {
+    for {set j 5} {$j >= -5} {incr j -1} {
         set content $slot($i,$j)
         if {$content eq "bridge"} continue
         set net [expr {$content in {dummy lsb_dummy} ? "vss" : $content}]
-        set side [side_of $content]
+        set side [side_at $i,$j]
         set x [expr {$i * $pitch_x}]
         set y [expr {$j * $pitch_y}]
-        set track [expr {$x - 2.45 + (4 - $j) * $track_pitch}]
+        set track [expr {$x + $track_start + (5 - $j) * $track_pitch}]
         set via [expr {$x + [bottom_via_x $side]}]
         via2 $via $y
         hline m2 $track $via $y $track_width
@@ -323,8 +345,7 @@ for {set i -4} {$i <= 4} {incr i} {
 
 # DAC_LSB EXIT
 # dac_lsb leaves from the bridge's bottom plate on met1, under the bottom plates of column 0, and
-# comes up to met2 only below the array. The shield ring reaches ground on met4 through the
-# opening in the lower dac_top bus, beside it.
+# comes up to met2 only below the array. The shield ring reaches ground on met4 beside it.
 set exit_x 0.88
 set exit_via [expr {$bridge_x + [bottom_via_x $bridge_side]}]
 via2 $exit_via $bridge_y
@@ -334,7 +355,7 @@ vline m1 $exit_x $bridge_y [expr {$zone_top + 0.8}] 0.2
 via1 $exit_x [expr {$zone_top + 0.8}]
 vline m2 $exit_x [expr {$zone_top + 0.8}] $zone_bottom $track_width
 lappend ends lsb $exit_x
-vline m4 [expr {0.5 * $pitch_x}] [expr {-$shield_y}] [expr {-$edge_y}] $shield_width
+vline m4 $ground_x [expr {-$shield_y}] [expr {-$edge_y}] 0.4
 
 # VSS GRID TO THE BUS
 # The via stack is staggered so that no two cuts sit on top of each other.
