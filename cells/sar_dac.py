@@ -7,17 +7,19 @@ from pathlib import Path
 AREA_FF = 2.0
 PERIMETER_FF = 0.19
 
-UNIT_SIDE = 3.72         # about 30 fF, the LSB units and the mismatch figure are drawn at this size
+HALF_SIDE = 2.58         # half of a 30.5 fF unit, the one shape of every MSB and LSB unit
 TRIM_RATIO = 0.27
-# Effective parasitic on dac_lsb, set from the boundary run on the extracted array at tt so that the
-# untrimmed step lands near 1 LSB (0.94 with this value). The extraction of the array alone puts
-# 27 fF from dac_lsb to ground.
-LSB_WIRE_FF = 24.0
+BRIDGE_RATIO_FACTOR = 1.045  # bridge perimeter-to-area ratio over the half unit's
+# Fitted term of Cx_nom, set from the boundary run on the extracted array at tt so that the untrimmed
+# step lands near 1 LSB (1.00 with this value). It is no wire estimate, since the extraction of the
+# array alone puts 42 fF from dac_lsb to ground.
+LSB_FIT_FF = -1.0
 SWITCH_JUNCTION_FF = 10.0  # trim switches and the lsb reset switch, from their netlists
 
 
-def capacitance_ff(side):
-    return AREA_FF * side ** 2 + PERIMETER_FF * 4 * side
+def capacitance_ff(side, length=None):
+    length = side if length is None else length
+    return AREA_FF * side * length + PERIMETER_FF * 2 * (side + length)
 
 
 # the drawn array snaps sizes to 0.01 um, so the schematic uses the same grid
@@ -26,17 +28,31 @@ def side_um(target_ff):
     return min((round(exact, 2) + step for step in (-0.01, 0.0, 0.01)), key=lambda side: abs(capacitance_ff(side) - target_ff))
 
 
-unit_side = UNIT_SIDE
-unit = capacitance_ff(unit_side)
-half_side = side_um(unit / 2)
+half_side = HALF_SIDE
+unit = 2 * capacitance_ff(half_side)
 trim_side = side_um(TRIM_RATIO * unit)
 trim = capacitance_ff(trim_side)
 trim_half_side = side_um(trim / 2)
-extra_nominal = LSB_WIRE_FF + SWITCH_JUNCTION_FF + 8 * trim
-bridge_side = side_um((32 * unit + extra_nominal) / 31)
+extra_nominal = LSB_FIT_FF + SWITCH_JUNCTION_FF + 8 * trim
+bridge_target = (32 * unit + extra_nominal) / 31
+
+
+# The bridge is a bar, so that the cap corners, which move the perimeter term far more than the area
+# term, scale it like the units. Its ratio is set 4.5 % above the half unit's from boundary runs on
+# the extracted array. At exactly the half unit's ratio the mean step was 1.09 at ss_cold and 0.91
+# at ff_hot, and at this ratio it is 1.03 and 0.98.
+def bar_um(target_ff, ratio):
+    shapes = [(width / 100, length / 100) for width in range(140, 261) for length in range(800, 1201)]
+    return min(shapes, key=lambda shape: abs(capacitance_ff(*shape) / target_ff - 1)
+               + abs(2 * (shape[0] + shape[1]) / (shape[0] * shape[1]) / ratio - 1))
+
+
+half_ratio = 4 / half_side
+bridge_width, bridge_length = bar_um(bridge_target, half_ratio * BRIDGE_RATIO_FACTOR)
+bridge = capacitance_ff(bridge_width, bridge_length)
 
 if "--sizes" in sys.argv:
-    for name in ("unit_side", "half_side", "trim_side", "trim_half_side", "bridge_side"):
+    for name in ("half_side", "trim_side", "trim_half_side", "bridge_width", "bridge_length"):
         print(f"{name} {globals()[name]:.2f}")
     sys.exit()
 
@@ -51,10 +67,11 @@ for index, port in enumerate(ports):
 count = 0
 
 
-def capacitor(x, y, top, bottom, side, note=None):
+def capacitor(x, y, top, bottom, side, note=None, length=None):
     global count
     count += 1
-    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{count} model=cap_mim_m3_1 W={side} L={side} MF=1 spiceprefix=X}}")
+    length = side if length is None else length
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{count} model=cap_mim_m3_1 W={side} L={length} MF=1 spiceprefix=X}}")
     lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{count}t lab={top}}}")
     lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{count}b lab={bottom}}}")
     if note:
@@ -72,17 +89,21 @@ for half in range(2):
 
 # BRIDGE
 lines.append("T {Bridge} 0 180 0 0 0.4 0.4 {}")
-capacitor(0, 300, "top", "lsb", bridge_side,
-          f"one rectangle of (32 Cu + {extra_nominal:.1f} fF)/31 = {capacitance_ff(bridge_side):.2f} fF, bottom plate on dac_lsb")
+capacitor(0, 300, "top", "lsb", bridge_width,
+          f"bar of (32 Cu + {extra_nominal:.1f} fF)/31 = {bridge:.2f} fF, perimeter over area {2 * (bridge_width + bridge_length) / (bridge_width * bridge_length):.2f} /um "
+          f"to track the half units ({half_ratio:.2f} /um), bottom plate on dac_lsb so its substrate parasitic only adds to Cx",
+          bridge_length)
 
 # LSB SEGMENT
-lines.append("T {LSB segment} 0 480 0 0 0.4 0.4 {}")
+lines.append("T {LSB segment, every bit and the dummy as half units in mirrored pairs} 0 480 0 0 0.4 0.4 {}")
 position = 0
 for bit in range(4, -1, -1):
-    for copy in range(2 ** bit):
-        capacitor(100 * position, 600, "lsb", f"bl{bit}", unit_side, f"bit {bit}, {2 ** bit} units of {unit:.1f} fF" if copy == 0 else None)
+    for copy in range(2 ** (bit + 1)):
+        capacitor(100 * position, 600, "lsb", f"bl{bit}", half_side, f"bit {bit}, {2 ** bit} units as {2 ** (bit + 1)} halves" if copy == 0 else None)
         position += 1
-capacitor(100 * position, 600, "lsb", "vss", unit_side, "dummy unit")
+for half in range(2):
+    capacitor(100 * position, 600, "lsb", "vss", half_side, "dummy unit as two halves" if half == 0 else None)
+    position += 1
 
 # TRIM ARRAY
 lines.append("T {Trim array} 0 780 0 0 0.4 0.4 {}")

@@ -245,161 +245,257 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 0 0 0 {name=C64 model=cap_mim_m3_1 W=2.58
 C {lab_pin.sym} 6300 -30 0 0 {name=l64t lab=top}
 C {lab_pin.sym} 6300 30 0 0 {name=l64b lab=bsmp}
 T {Bridge} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C65 model=cap_mim_m3_1 W=3.98 L=3.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C65 model=cap_mim_m3_1 W=1.4 L=10.51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l65t lab=top}
 C {lab_pin.sym} 0 330 0 0 {name=l65b lab=lsb}
-T {one rectangle of (32 Cu + 100.0 fF)/31 = 34.71 fF, bottom plate on dac_lsb} 30 290 0 0 0.2 0.2 {}
-T {LSB segment} 0 480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C66 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+T {bar of (32 Cu + 75.0 fF)/31 = 33.95 fF, perimeter over area 1.62 /um to track the half units (1.55 /um), bottom plate on dac_lsb so its substrate parasitic only adds to Cx} 30 290 0 0 0.2 0.2 {}
+T {LSB segment, every bit and the dummy as half units in mirrored pairs} 0 480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C66 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l66t lab=lsb}
 C {lab_pin.sym} 0 630 0 0 {name=l66b lab=bl4}
-T {bit 4, 16 units of 30.5 fF} 30 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C67 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+T {bit 4, 16 units as 32 halves} 30 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C67 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l67t lab=lsb}
 C {lab_pin.sym} 100 630 0 0 {name=l67b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C68 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C68 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l68t lab=lsb}
 C {lab_pin.sym} 200 630 0 0 {name=l68b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C69 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C69 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l69t lab=lsb}
 C {lab_pin.sym} 300 630 0 0 {name=l69b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C70 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C70 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l70t lab=lsb}
 C {lab_pin.sym} 400 630 0 0 {name=l70b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C71 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C71 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l71t lab=lsb}
 C {lab_pin.sym} 500 630 0 0 {name=l71b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C72 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C72 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l72t lab=lsb}
 C {lab_pin.sym} 600 630 0 0 {name=l72b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C73 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C73 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l73t lab=lsb}
 C {lab_pin.sym} 700 630 0 0 {name=l73b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C74 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C74 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l74t lab=lsb}
 C {lab_pin.sym} 800 630 0 0 {name=l74b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C75 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C75 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l75t lab=lsb}
 C {lab_pin.sym} 900 630 0 0 {name=l75b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C76 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C76 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l76t lab=lsb}
 C {lab_pin.sym} 1000 630 0 0 {name=l76b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C77 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C77 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l77t lab=lsb}
 C {lab_pin.sym} 1100 630 0 0 {name=l77b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C78 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=C78 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l78t lab=lsb}
 C {lab_pin.sym} 1200 630 0 0 {name=l78b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=C79 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=C79 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 0 {name=l79t lab=lsb}
 C {lab_pin.sym} 1300 630 0 0 {name=l79b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C80 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C80 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l80t lab=lsb}
 C {lab_pin.sym} 1400 630 0 0 {name=l80b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C81 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C81 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l81t lab=lsb}
 C {lab_pin.sym} 1500 630 0 0 {name=l81b lab=bl4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C82 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C82 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l82t lab=lsb}
-C {lab_pin.sym} 1600 630 0 0 {name=l82b lab=bl3}
-T {bit 3, 8 units of 30.5 fF} 1630 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 600 0 0 {name=C83 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 630 0 0 {name=l82b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 600 0 0 {name=C83 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l83t lab=lsb}
-C {lab_pin.sym} 1700 630 0 0 {name=l83b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C84 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 630 0 0 {name=l83b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C84 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l84t lab=lsb}
-C {lab_pin.sym} 1800 630 0 0 {name=l84b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 600 0 0 {name=C85 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 630 0 0 {name=l84b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 600 0 0 {name=C85 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 570 0 0 {name=l85t lab=lsb}
-C {lab_pin.sym} 1900 630 0 0 {name=l85b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C86 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 630 0 0 {name=l85b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C86 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l86t lab=lsb}
-C {lab_pin.sym} 2000 630 0 0 {name=l86b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=C87 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 630 0 0 {name=l86b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=C87 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l87t lab=lsb}
-C {lab_pin.sym} 2100 630 0 0 {name=l87b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 600 0 0 {name=C88 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 630 0 0 {name=l87b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 600 0 0 {name=C88 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 570 0 0 {name=l88t lab=lsb}
-C {lab_pin.sym} 2200 630 0 0 {name=l88b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 600 0 0 {name=C89 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 630 0 0 {name=l88b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 600 0 0 {name=C89 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 570 0 0 {name=l89t lab=lsb}
-C {lab_pin.sym} 2300 630 0 0 {name=l89b lab=bl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=C90 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 630 0 0 {name=l89b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=C90 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l90t lab=lsb}
-C {lab_pin.sym} 2400 630 0 0 {name=l90b lab=bl2}
-T {bit 2, 4 units of 30.5 fF} 2430 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 600 0 0 {name=C91 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 630 0 0 {name=l90b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 600 0 0 {name=C91 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 570 0 0 {name=l91t lab=lsb}
-C {lab_pin.sym} 2500 630 0 0 {name=l91b lab=bl2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=C92 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 630 0 0 {name=l91b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=C92 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 0 {name=l92t lab=lsb}
-C {lab_pin.sym} 2600 630 0 0 {name=l92b lab=bl2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 600 0 0 {name=C93 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 630 0 0 {name=l92b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 600 0 0 {name=C93 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 0 {name=l93t lab=lsb}
-C {lab_pin.sym} 2700 630 0 0 {name=l93b lab=bl2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 600 0 0 {name=C94 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 630 0 0 {name=l93b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 600 0 0 {name=C94 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 0 {name=l94t lab=lsb}
-C {lab_pin.sym} 2800 630 0 0 {name=l94b lab=bl1}
-T {bit 1, 2 units of 30.5 fF} 2830 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 600 0 0 {name=C95 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 630 0 0 {name=l94b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 600 0 0 {name=C95 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 570 0 0 {name=l95t lab=lsb}
-C {lab_pin.sym} 2900 630 0 0 {name=l95b lab=bl1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=C96 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 630 0 0 {name=l95b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=C96 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 570 0 0 {name=l96t lab=lsb}
-C {lab_pin.sym} 3000 630 0 0 {name=l96b lab=bl0}
-T {bit 0, 1 units of 30.5 fF} 3030 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 600 0 0 {name=C97 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 630 0 0 {name=l96b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 600 0 0 {name=C97 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3100 570 0 0 {name=l97t lab=lsb}
-C {lab_pin.sym} 3100 630 0 0 {name=l97b lab=vss}
-T {dummy unit} 3130 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3100 630 0 0 {name=l97b lab=bl4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=C98 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 570 0 0 {name=l98t lab=lsb}
+C {lab_pin.sym} 3200 630 0 0 {name=l98b lab=bl3}
+T {bit 3, 8 units as 16 halves} 3230 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 600 0 0 {name=C99 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 570 0 0 {name=l99t lab=lsb}
+C {lab_pin.sym} 3300 630 0 0 {name=l99b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 600 0 0 {name=C100 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 570 0 0 {name=l100t lab=lsb}
+C {lab_pin.sym} 3400 630 0 0 {name=l100b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 600 0 0 {name=C101 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3500 570 0 0 {name=l101t lab=lsb}
+C {lab_pin.sym} 3500 630 0 0 {name=l101b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=C102 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 570 0 0 {name=l102t lab=lsb}
+C {lab_pin.sym} 3600 630 0 0 {name=l102b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 600 0 0 {name=C103 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 570 0 0 {name=l103t lab=lsb}
+C {lab_pin.sym} 3700 630 0 0 {name=l103b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 600 0 0 {name=C104 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3800 570 0 0 {name=l104t lab=lsb}
+C {lab_pin.sym} 3800 630 0 0 {name=l104b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 600 0 0 {name=C105 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3900 570 0 0 {name=l105t lab=lsb}
+C {lab_pin.sym} 3900 630 0 0 {name=l105b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 600 0 0 {name=C106 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 570 0 0 {name=l106t lab=lsb}
+C {lab_pin.sym} 4000 630 0 0 {name=l106b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 600 0 0 {name=C107 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 570 0 0 {name=l107t lab=lsb}
+C {lab_pin.sym} 4100 630 0 0 {name=l107b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=C108 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 570 0 0 {name=l108t lab=lsb}
+C {lab_pin.sym} 4200 630 0 0 {name=l108b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 600 0 0 {name=C109 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 570 0 0 {name=l109t lab=lsb}
+C {lab_pin.sym} 4300 630 0 0 {name=l109b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 600 0 0 {name=C110 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4400 570 0 0 {name=l110t lab=lsb}
+C {lab_pin.sym} 4400 630 0 0 {name=l110b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 600 0 0 {name=C111 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4500 570 0 0 {name=l111t lab=lsb}
+C {lab_pin.sym} 4500 630 0 0 {name=l111b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 600 0 0 {name=C112 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 570 0 0 {name=l112t lab=lsb}
+C {lab_pin.sym} 4600 630 0 0 {name=l112b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 600 0 0 {name=C113 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4700 570 0 0 {name=l113t lab=lsb}
+C {lab_pin.sym} 4700 630 0 0 {name=l113b lab=bl3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 600 0 0 {name=C114 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4800 570 0 0 {name=l114t lab=lsb}
+C {lab_pin.sym} 4800 630 0 0 {name=l114b lab=bl2}
+T {bit 2, 4 units as 8 halves} 4830 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 600 0 0 {name=C115 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4900 570 0 0 {name=l115t lab=lsb}
+C {lab_pin.sym} 4900 630 0 0 {name=l115b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 600 0 0 {name=C116 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5000 570 0 0 {name=l116t lab=lsb}
+C {lab_pin.sym} 5000 630 0 0 {name=l116b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 600 0 0 {name=C117 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5100 570 0 0 {name=l117t lab=lsb}
+C {lab_pin.sym} 5100 630 0 0 {name=l117b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 600 0 0 {name=C118 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5200 570 0 0 {name=l118t lab=lsb}
+C {lab_pin.sym} 5200 630 0 0 {name=l118b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5300 600 0 0 {name=C119 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5300 570 0 0 {name=l119t lab=lsb}
+C {lab_pin.sym} 5300 630 0 0 {name=l119b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 600 0 0 {name=C120 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5400 570 0 0 {name=l120t lab=lsb}
+C {lab_pin.sym} 5400 630 0 0 {name=l120b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 600 0 0 {name=C121 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5500 570 0 0 {name=l121t lab=lsb}
+C {lab_pin.sym} 5500 630 0 0 {name=l121b lab=bl2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 600 0 0 {name=C122 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5600 570 0 0 {name=l122t lab=lsb}
+C {lab_pin.sym} 5600 630 0 0 {name=l122b lab=bl1}
+T {bit 1, 2 units as 4 halves} 5630 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 600 0 0 {name=C123 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5700 570 0 0 {name=l123t lab=lsb}
+C {lab_pin.sym} 5700 630 0 0 {name=l123b lab=bl1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 600 0 0 {name=C124 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5800 570 0 0 {name=l124t lab=lsb}
+C {lab_pin.sym} 5800 630 0 0 {name=l124b lab=bl1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5900 600 0 0 {name=C125 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5900 570 0 0 {name=l125t lab=lsb}
+C {lab_pin.sym} 5900 630 0 0 {name=l125b lab=bl1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 600 0 0 {name=C126 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 570 0 0 {name=l126t lab=lsb}
+C {lab_pin.sym} 6000 630 0 0 {name=l126b lab=bl0}
+T {bit 0, 1 units as 2 halves} 6030 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6100 600 0 0 {name=C127 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6100 570 0 0 {name=l127t lab=lsb}
+C {lab_pin.sym} 6100 630 0 0 {name=l127b lab=bl0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 600 0 0 {name=C128 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6200 570 0 0 {name=l128t lab=lsb}
+C {lab_pin.sym} 6200 630 0 0 {name=l128b lab=vss}
+T {dummy unit as two halves} 6230 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 600 0 0 {name=C129 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 570 0 0 {name=l129t lab=lsb}
+C {lab_pin.sym} 6300 630 0 0 {name=l129b lab=vss}
 T {Trim array} 0 780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C98 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l98t lab=lsb}
-C {lab_pin.sym} 0 930 0 0 {name=l98b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C130 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l130t lab=lsb}
+C {lab_pin.sym} 0 930 0 0 {name=l130b lab=bt3}
 T {8.25 fF (0.270 Cu), about 0.24 LSB a step} 30 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C99 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 100 870 0 0 {name=l99t lab=lsb}
-C {lab_pin.sym} 100 930 0 0 {name=l99b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C100 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l100t lab=lsb}
-C {lab_pin.sym} 200 930 0 0 {name=l100b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C101 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l101t lab=lsb}
-C {lab_pin.sym} 300 930 0 0 {name=l101b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C102 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l102t lab=lsb}
-C {lab_pin.sym} 400 930 0 0 {name=l102b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C103 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 870 0 0 {name=l103t lab=lsb}
-C {lab_pin.sym} 500 930 0 0 {name=l103b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=C104 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l104t lab=lsb}
-C {lab_pin.sym} 600 930 0 0 {name=l104b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C105 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 0 {name=l105t lab=lsb}
-C {lab_pin.sym} 700 930 0 0 {name=l105b lab=bt3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C106 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l106t lab=lsb}
-C {lab_pin.sym} 800 930 0 0 {name=l106b lab=bt2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=C107 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l107t lab=lsb}
-C {lab_pin.sym} 900 930 0 0 {name=l107b lab=bt2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 900 0 0 {name=C108 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l108t lab=lsb}
-C {lab_pin.sym} 1000 930 0 0 {name=l108b lab=bt2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C109 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l109t lab=lsb}
-C {lab_pin.sym} 1100 930 0 0 {name=l109b lab=bt2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C110 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l110t lab=lsb}
-C {lab_pin.sym} 1200 930 0 0 {name=l110b lab=bt1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C111 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 870 0 0 {name=l111t lab=lsb}
-C {lab_pin.sym} 1300 930 0 0 {name=l111b lab=bt1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=C112 model=cap_mim_m3_1 W=1.26 L=1.26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 870 0 0 {name=l112t lab=lsb}
-C {lab_pin.sym} 1400 930 0 0 {name=l112b lab=bt0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C131 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 870 0 0 {name=l131t lab=lsb}
+C {lab_pin.sym} 100 930 0 0 {name=l131b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C132 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l132t lab=lsb}
+C {lab_pin.sym} 200 930 0 0 {name=l132b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C133 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=l133t lab=lsb}
+C {lab_pin.sym} 300 930 0 0 {name=l133b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C134 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l134t lab=lsb}
+C {lab_pin.sym} 400 930 0 0 {name=l134b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C135 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 870 0 0 {name=l135t lab=lsb}
+C {lab_pin.sym} 500 930 0 0 {name=l135b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=C136 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l136t lab=lsb}
+C {lab_pin.sym} 600 930 0 0 {name=l136b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C137 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=l137t lab=lsb}
+C {lab_pin.sym} 700 930 0 0 {name=l137b lab=bt3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C138 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l138t lab=lsb}
+C {lab_pin.sym} 800 930 0 0 {name=l138b lab=bt2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=C139 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 870 0 0 {name=l139t lab=lsb}
+C {lab_pin.sym} 900 930 0 0 {name=l139b lab=bt2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 900 0 0 {name=C140 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l140t lab=lsb}
+C {lab_pin.sym} 1000 930 0 0 {name=l140b lab=bt2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C141 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l141t lab=lsb}
+C {lab_pin.sym} 1100 930 0 0 {name=l141b lab=bt2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C142 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l142t lab=lsb}
+C {lab_pin.sym} 1200 930 0 0 {name=l142b lab=bt1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C143 model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l143t lab=lsb}
+C {lab_pin.sym} 1300 930 0 0 {name=l143b lab=bt1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=C144 model=cap_mim_m3_1 W=1.26 L=1.26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 0 {name=l144t lab=lsb}
+C {lab_pin.sym} 1400 930 0 0 {name=l144b lab=bt0}
 T {bt0 as two halves, mirrored in the array} 1430 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=C113 model=cap_mim_m3_1 W=1.26 L=1.26 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 870 0 0 {name=l113t lab=lsb}
-C {lab_pin.sym} 1500 930 0 0 {name=l113b lab=bt0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=C145 model=cap_mim_m3_1 W=1.26 L=1.26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 870 0 0 {name=l145t lab=lsb}
+C {lab_pin.sym} 1500 930 0 0 {name=l145b lab=bt0}

@@ -5,11 +5,11 @@ file mkdir $out
 # SIZES
 # The schematic script gives every size, so the drawing and the schematic cannot drift apart.
 foreach {name value} [exec python3 cells/sar_dac.py --sizes] { set $name $value }
-set pitch_x 6.8
+set pitch_x 7.2
 set pitch_y 5.6
 set track_pitch 0.35
 set track_width 0.14
-set track_start -4.6    ;# column centre to the first track, clear of the dac_top strips
+set track_start -5.7    ;# column centre to the first track, so the last of 13 clears the dac_top strips
 
 cd $out
 
@@ -46,23 +46,26 @@ proc tag {name layer x y} {
 }
 
 # UNIT CELLS FROM THE KIT GENERATOR
-proc draw_mim {name side} {
+proc draw_mim {name width {length ""}} {
+    if {$length eq ""} { set length $width }
     cellname create $name
     load $name
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set parameters w $side
-    dict set parameters l $side
+    dict set parameters w $width
+    dict set parameters l $length
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
     save $name
 }
 
-set cell_of [dict create unit sar_dac_unit half sar_dac_half trim sar_dac_trim trim_half sar_dac_trim_half bridge sar_dac_bridge]
-dict for {kind cell} $cell_of {
-    draw_mim $cell [set ${kind}_side]
+set cell_of [dict create half sar_dac_half trim sar_dac_trim trim_half sar_dac_trim_half bridge sar_dac_bridge]
+foreach kind {half trim trim_half} {
+    draw_mim [dict get $cell_of $kind] [set ${kind}_side]
 }
+draw_mim sar_dac_bridge $bridge_width $bridge_length
 
 # The generator centres its bounding box on the origin. The top plate (met4) sits 0.73 um left
 # of centre whatever the size, and the bottom plate comes up to met4 in a strip on the right.
+# Width runs along x and length along y.
 set plate_x -0.73
 proc plate_half {side} { return [expr {$side / 2.0 - 0.195}] }
 proc strip_x {side} { return [expr {($side + 1.86) / 2.0 - 0.26}] }
@@ -70,11 +73,14 @@ proc strip_half {side} { return [expr {($side + 0.4) / 2.0 - 0.06}] }
 proc bottom_via_x {side} { return [expr {$side / 2.0 - 0.28}] }
 
 # PLACEMENT
-# The array is 13 by 13 slots around (0, 0). The 7 by 7 core holds the bridge, the LSB segment with
-# its dummy and the trim units. The next two rings hold the 31 MSB units and the sample-only unit,
-# each as two half units mirrored through the centre. Half-size grounded dummies fill the outer
-# ring and eight slots in mirrored pairs: the corners of the outer MSB ring, two slots beside them,
-# and two corners of the inner MSB ring.
+# The array is 15 by 15 slots around (0, 0). The 9 by 9 core holds the LSB segment with its dummy
+# and the trim units, all in pairs mirrored through the centre, and a grounded half at the centre.
+# The next two rings hold the 31 MSB units and the sample-only unit as mirrored pairs of halves,
+# and the bridge, which stands upright across both rings at the top of column 0. Half-size
+# grounded dummies fill the outer ring and the rest of the MSB rings: the slots mirrored from the
+# bridge, two corners of the inner MSB ring, and all but three slots of each outer MSB row. The
+# outer row slots beside the bridge are dummies, because a plate there faces either the bridge's
+# top plate or its bottom strip, which moved its wiring to dac_top by about 0.1 fF.
 array set slot {}
 array set slot_kind {}
 proc put {i j group kind} {
@@ -83,26 +89,30 @@ proc put {i j group kind} {
     set slot_kind($i,$j) $kind
 }
 
-for {set i -6} {$i <= 6} {incr i} {
-    for {set j -6} {$j <= 6} {incr j} {
+put 0 5 bridge bridge
+put 0 6 bridge none
+for {set i -7} {$i <= 7} {incr i} {
+    for {set j -7} {$j <= 7} {incr j} {
         set ring [expr {max(abs($i), abs($j))}]
-        if {$ring == 6 || "$i,$j" in {5,5 -5,5 5,-5 -5,-5 -4,5 4,-5 4,-4 -4,4}} { put $i $j dummy half }
+        set outer_row [expr {abs($j) == 6 && (abs($i) >= 4 || abs($i) == 1)}]
+        if {$ring == 7 || $outer_row || "$i,$j" in {0,0 0,-5 0,-6 5,-5 -5,5 -3,6 3,-6}} { put $i $j dummy half }
     }
 }
 
 set pairs {}
-for {set i -5} {$i <= 5} {incr i} {
-    for {set j -5} {$j <= 5} {incr j} {
-        if {max(abs($i), abs($j)) >= 4 && ![info exists slot($i,$j)] && ($i > 0 || ($i == 0 && $j > 0))} {
+for {set i -6} {$i <= 6} {incr i} {
+    for {set j -6} {$j <= 6} {incr j} {
+        if {max(abs($i), abs($j)) >= 5 && ![info exists slot($i,$j)] && ($i > 0 || ($i == 0 && $j > 0))} {
             lappend pairs [list [expr {$i * $i + $j * $j}] $i $j]
         }
     }
 }
 # The sample-only unit takes the two inner corners, where a bottom plate meets both the bus and
-# the side strip and carries about 0.2 fF more wiring than the others.
+# the side strip and carries more wiring than the others.
 set pairs [lsort -integer -index 0 $pairs]
-set corner [lsearch -exact $pairs {32 4 4}]
+set corner [lsearch -exact $pairs {50 5 5}]
 set pairs [concat [lreplace $pairs $corner $corner] [list [lindex $pairs $corner]]]
+if {[llength $pairs] != 32} { error "[llength $pairs] MSB pairs instead of 32" }
 set unary 0
 foreach pair $pairs {
     lassign $pair distance i j
@@ -112,23 +122,24 @@ foreach pair $pairs {
     incr unary
 }
 
-# The bridge goes at the edge of the core next to the MSB rings so that dac_top reaches it without
-# crossing dac_lsb. The LSB dummy takes the slot mirrored from it.
-put 0 3 bridge bridge
-put 0 -3 lsb_dummy unit
-put 0 0 bl0 unit
+# Core pairs fill outwards, small bits first and the LSB dummy last.
 set core {}
-for {set i 0} {$i <= 3} {incr i} {
-    for {set j -3} {$j <= 3} {incr j} {
+for {set i 0} {$i <= 4} {incr i} {
+    for {set j -4} {$j <= 4} {incr j} {
         if {($i > 0 || $j > 0) && ![info exists slot($i,$j)]} {
             lappend core [list [expr {$i * $i + $j * $j}] $i $j]
         }
     }
 }
-set groups {bt0 bl1 bt1 bl2 bl2 bt2 bt2 bl3 bl3 bl3 bl3 bt3 bt3 bt3 bt3 bl4 bl4 bl4 bl4 bl4 bl4 bl4 bl4}
+set groups {bl0 bt0 bl1 bl1 bt1 bl2 bl2 bl2 bl2 bt2 bt2}
+foreach count {8 4 16} group {bl3 bt3 bl4} {
+    lappend groups {*}[lrepeat $count $group]
+}
+lappend groups lsb_dummy
+if {[llength $groups] != [llength $core]} { error "[llength $groups] core groups for [llength $core] pairs" }
 foreach pair [lsort -integer -index 0 $core] group $groups {
     lassign $pair distance i j
-    set kind [expr {$group eq "bt0" ? "trim_half" : ([string match bt* $group] ? "trim" : "unit")}]
+    set kind [expr {$group eq "bt0" ? "trim_half" : ([string match bt* $group] ? "trim" : "half")}]
     put $i $j $group $kind
     put [expr {-$i}] [expr {-$j}] $group $kind
 }
@@ -176,11 +187,18 @@ foreach bit $bits { report $bit $bit }
 # TOP CELL
 cellname create sar_dac
 load sar_dac
+# The bridge stands upright, because its 10 um length fits within two row pitches but not within
+# one column pitch, and it sits on the upper dac_top bus, which meets its top plate without a stub.
+# Its bottom plate faces dac_lsb, so its parasitic to substrate only adds to Cx, which the sizing
+# rule and the trim absorb.
+set bridge_x 0.0
+set bridge_y [expr {4.5 * $pitch_y + 0.65 + [plate_half $bridge_length]}]   ;# top plate 0.4 um above the shield
 set instance 0
 foreach key [lsort [array names slot]] {
+    if {$slot_kind($key) eq "none"} continue
     lassign [split $key ,] i j
     set x [expr {$i * $pitch_x}]
-    set y [expr {$j * $pitch_y}]
+    set y [expr {$slot($key) eq "bridge" ? $bridge_y : $j * $pitch_y}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     getcell [dict get $cell_of $slot_kind($key)] child 0 0
     identify c[incr instance]_$slot($key)
@@ -188,9 +206,9 @@ foreach key [lsort [array names slot]] {
 
 # DUMMIES AND VSS GRID
 # Each dummy has its top plate joined to its own bottom strip, so LVS drops it as shorted.
-set edge_y [expr {6.5 * $pitch_y}]
-set edge_left [expr {-6 * $pitch_x + $plate_x}]
-set edge_right [expr {6 * $pitch_x + $plate_x}]
+set edge_y [expr {7.5 * $pitch_y}]
+set edge_left [expr {-7 * $pitch_x + $plate_x}]
+set edge_right [expr {7 * $pitch_x + $plate_x}]
 set grid_width 0.6
 foreach key [array names slot] {
     if {$slot($key) ne "dummy"} continue
@@ -198,7 +216,7 @@ foreach key [array names slot] {
     set x [expr {$i * $pitch_x}]
     set y [expr {$j * $pitch_y}]
     rect m4 [expr {$x + $plate_x}] [expr {$y - 0.5}] [expr {$x + [strip_x [side_at $key]] + 0.24}] [expr {$y + 0.5}]
-    if {abs($j) == 6} {
+    if {abs($j) == 7} {
         vline m4 [expr {$x + $plate_x}] $y [expr {$j > 0 ? $edge_y : -$edge_y}] $grid_width
     }
 }
@@ -214,77 +232,67 @@ foreach x [list $edge_left $edge_right] {
 # with short stubs, and the side columns with a strip over their plates. A bottom plate gains about
 # 0.07 fF from met4 crossing one of its edges and 0.11 fF from the bus along one edge, so a row
 # plate (bus and one stub) and a side plate (strip over both edges) carry nearly the same wiring.
-# The corners carry both, about 0.07 fF more.
-set top_y [expr {4.5 * $pitch_y}]
-set top_left [expr {-5 * $pitch_x + $plate_x}]
-set top_right [expr {5 * $pitch_x + $plate_x}]
+set top_y [expr {5.5 * $pitch_y}]
+set top_left [expr {-6 * $pitch_x + $plate_x}]
+set top_right [expr {6 * $pitch_x + $plate_x}]
 foreach key [array names slot] {
     lassign [split $key ,] i j
-    if {abs($j) in {4 5} && abs($i) <= 4 && $slot($key) ne "dummy"} {
+    if {abs($j) in {5 6} && abs($i) <= 5 && $slot($key) ni {dummy bridge}} {
         vline m4 [expr {$i * $pitch_x + $plate_x}] [expr {$j * $pitch_y}] [expr {$j > 0 ? $top_y : -$top_y}] 0.5
     }
 }
 foreach sign {-1 1} {
-    vline m4 [expr {$sign * 5 * $pitch_x + $plate_x}] [expr {-$top_y}] $top_y 0.5
+    vline m4 [expr {$sign * 6 * $pitch_x + $plate_x}] [expr {-$top_y}] $top_y 0.5
 }
 # The inner side strips stop short of the dummy corners, past the last plate by as much as the
 # strip reaches beyond any other plate.
 foreach sign {-1 1} {
-    vline m4 [expr {$sign * 4 * $pitch_x + $plate_x}] [expr {-$sign * (3 * $pitch_y + 2.1)}] [expr {$sign * $top_y}] 0.5
+    vline m4 [expr {$sign * 5 * $pitch_x + $plate_x}] [expr {-$sign * (4 * $pitch_y + 2.1)}] [expr {$sign * $top_y}] 0.5
 }
-# The lower bus is opened in the gap between columns 0 and 1, where the shield's ground leaves the
-# array. The opening lies along no plate and over no MSB track.
-set ground_x [expr {0.5 * $pitch_x}]
-hline m4 $top_left $top_right $top_y 0.5
-hline m4 $top_left [expr {$ground_x - 0.75}] [expr {-$top_y}] 0.5
-hline m4 [expr {$ground_x + 0.75}] $top_right [expr {-$top_y}] 0.5
-
-# Bridge. Its bottom plate faces dac_lsb, because the bottom plate's parasitic to substrate then
-# only adds to Cx, which the sizing rule and the trim absorb. Facing dac_top, its met3 would sit
-# beside LSB and trim plates, whose drivers would couple onto dac_top past the bridge's attenuation.
-set bridge_x 0.0
-set bridge_y [expr {3 * $pitch_y}]
-vline m4 [expr {$bridge_x + $plate_x}] [expr {$bridge_y + [plate_half $bridge_side]}] [expr {4 * $pitch_y - [plate_half $half_side]}] 0.6
+# The upper bus ends on the bridge's top plate from the left. On the right it stops short of the
+# bridge's bottom strip, and the shield's ground goes up through the opening.
+set ground_x 4.4
+hline m4 $top_left [expr {$bridge_x + $plate_x}] $top_y 0.5
+hline m4 [expr {$ground_x + 0.95}] $top_right $top_y 0.5
+hline m4 $top_left $top_right [expr {-$top_y}] 0.5
 
 # SHIELD
-# A grounded met4 ring lies between the core and the MSB rings, opened only where the bridge's top
-# plate goes out to dac_top. Its left arm and floor wrap the bridge's top plate inside the core.
-set shield_x [expr {3.5 * $pitch_x}]
-set shield_y [expr {3.5 * $pitch_y}]
+# A grounded met4 ring lies between the core and the MSB rings. Its only opening is below the
+# bridge's bottom strip, where dac_lsb comes out to the bridge.
+set shield_x [expr {4.5 * $pitch_x}]
+set shield_y [expr {4.5 * $pitch_y}]
 set shield_width 0.5
-set gap_left [expr {$bridge_x + $plate_x - 1.1}]
-set gap_right [expr {$bridge_x + $plate_x + 1.1}]
-hline m4 [expr {-$shield_x}] $gap_left $shield_y $shield_width
-hline m4 $gap_right $shield_x $shield_y $shield_width
+set lsb_x 3.4
+set gap_left [expr {$bridge_x + [strip_x $bridge_width] - 0.24 - 0.3}]
+set gap_right [expr {$lsb_x + 0.2 + 0.3}]
+hline m4 [expr {-$shield_x}] [expr {$gap_left - 0.25}] $shield_y $shield_width
+hline m4 [expr {$gap_right + 0.25}] $shield_x $shield_y $shield_width
 hline m4 [expr {-$shield_x}] $shield_x [expr {-$shield_y}] $shield_width
 foreach sign {-1 1} {
     vline m4 [expr {$sign * $shield_x}] [expr {-$shield_y}] $shield_y $shield_width
 }
-set arm_x [expr {-0.5 * $pitch_x}]
-set floor_y [expr {2.5 * $pitch_y}]
-set floor_right [expr {$bridge_x + $plate_x + [plate_half $bridge_side] + 0.65}]
-vline m4 $arm_x $floor_y $shield_y $shield_width
-hline m4 $arm_x $floor_right $floor_y $shield_width
+vline m4 $ground_x $shield_y $edge_y 0.4
 
 # DAC_LSB
 # Core rows share buses in the row gaps, and two spines in column gaps join the buses.
-set spine_x [expr {2.5 * $pitch_x}]
-set core_left [expr {-3 * $pitch_x + $plate_x - 0.3}]
-set core_right [expr {3 * $pitch_x + $plate_x + 0.3}]
-set bus_gap {-3 -2.5 -2 -2.5 -1 -0.5 0 -0.5 1 1.5 2 1.5 3 2.5}
-foreach row {-2.5 -0.5 1.5} {
+set spine_x [expr {3.5 * $pitch_x}]
+set core_left [expr {-4 * $pitch_x + $plate_x - 0.3}]
+set core_right [expr {4 * $pitch_x + $plate_x + 0.3}]
+set bus_gap {-4 -3.5 -3 -2.5 -2 -2.5 -1 -0.5 0 -0.5 1 1.5 2 1.5 3 3.5 4 3.5}
+set bus_rows {-3.5 -2.5 -0.5 1.5 3.5}
+foreach row $bus_rows {
     hline m4 $core_left $core_right [expr {$row * $pitch_y}] 0.5
 }
-set lsb_floor_left [expr {$arm_x - $shield_width / 2.0 - 0.5}]
-set lsb_floor_right [expr {$bridge_x + [strip_x $bridge_side] - 0.24}]
-hline m4 $core_left [expr {$lsb_floor_left - 0.25}] $floor_y 0.5
-hline m4 [expr {$lsb_floor_right + 0.25}] $core_right $floor_y 0.5
 foreach sign {-1 1} {
-    vline m4 [expr {$sign * $spine_x}] [expr {-2.5 * $pitch_y}] $floor_y 0.5
+    vline m4 [expr {$sign * $spine_x}] [expr {-3.5 * $pitch_y}] [expr {3.5 * $pitch_y}] 0.5
 }
+# dac_lsb rises in the gap right of column 0 and turns onto the bridge's bottom strip.
+set turn_y [expr {$bridge_y - [strip_half $bridge_length] + 0.5}]
+vline m4 $lsb_x [expr {3.5 * $pitch_y}] $turn_y 0.4
+hline m4 [expr {$bridge_x + [strip_x $bridge_width]}] $lsb_x $turn_y 0.4
 foreach key [array names slot] {
     lassign [split $key ,] i j
-    if {max(abs($i), abs($j)) > 3 || $slot($key) in {bridge dummy}} continue
+    if {max(abs($i), abs($j)) > 4 || $slot($key) eq "dummy"} continue
     set gap [dict get $bus_gap $j]
     set side [side_at $key]
     set x [expr {$i * $pitch_x + $plate_x}]
@@ -292,14 +300,13 @@ foreach key [array names slot] {
     set edge [expr {$gap > $j ? $y + [plate_half $side] : $y - [plate_half $side]}]
     vline m4 $x $edge [expr {$gap * $pitch_y}] 0.6
 }
-vline m4 [expr {$bridge_x + [strip_x $bridge_side]}] [expr {$bridge_y - [strip_half $bridge_side]}] $floor_y 0.48
 
 # BOTTOM PLATES
 # Every bottom plate drops through via2 to its own met2 track, which runs down out of the array.
 # Higher rows take tracks further left, so no jog crosses a track. Every net drawn in more than
 # one piece meets its own met1 bus below the array.
 set zone_top [expr {-$edge_y - 3.0}]
-set bus_nets {vss bl4 bl3 bl2 bl1 bt3 bt2 bt1 bt0 bsmp}
+set bus_nets {vss bl4 bl3 bl2 bl1 bl0 bt3 bt2 bt1 bt0 bsmp}
 for {set k 30} {$k >= 0} {incr k -1} { lappend bus_nets bm$k }
 set bus_pitch 0.8
 set index 0
@@ -321,15 +328,15 @@ proc to_bus {net x} {
     set bus_to($net) [expr {max($bus_to($net), $x)}]
 }
 
-for {set i -5} {$i <= 5} {incr i} {
-    for {set j 5} {$j >= -5} {incr j -1} {
+for {set i -6} {$i <= 6} {incr i} {
+    for {set j 6} {$j >= -6} {incr j -1} {
         set content $slot($i,$j)
         if {$content eq "bridge"} continue
         set net [expr {$content in {dummy lsb_dummy} ? "vss" : $content}]
         set side [side_at $i,$j]
         set x [expr {$i * $pitch_x}]
         set y [expr {$j * $pitch_y}]
-        set track [expr {$x + $track_start + (5 - $j) * $track_pitch}]
+        set track [expr {$x + $track_start + (6 - $j) * $track_pitch}]
         set via [expr {$x + [bottom_via_x $side]}]
         via2 $via $y
         hline m2 $track $via $y $track_width
@@ -345,17 +352,16 @@ for {set i -5} {$i <= 5} {incr i} {
 
 # DAC_LSB EXIT
 # dac_lsb leaves from the bridge's bottom plate on met1, under the bottom plates of column 0, and
-# comes up to met2 only below the array. The shield ring reaches ground on met4 beside it.
+# comes up to met2 only below the array.
 set exit_x 0.88
-set exit_via [expr {$bridge_x + [bottom_via_x $bridge_side]}]
+set exit_via [expr {$bridge_x + [bottom_via_x $bridge_width]}]
 via2 $exit_via $bridge_y
-hline m2 $exit_x $exit_via $bridge_y 0.26
+hline m2 $exit_x $exit_via $bridge_y 0.46
 via1 $exit_x $bridge_y
 vline m1 $exit_x $bridge_y [expr {$zone_top + 0.8}] 0.2
 via1 $exit_x [expr {$zone_top + 0.8}]
 vline m2 $exit_x [expr {$zone_top + 0.8}] $zone_bottom $track_width
 lappend ends lsb $exit_x
-vline m4 $ground_x [expr {-$shield_y}] [expr {-$edge_y}] 0.4
 
 # VSS GRID TO THE BUS
 # The via stack is staggered so that no two cuts sit on top of each other.
@@ -385,7 +391,7 @@ foreach net $bus_nets {
 }
 
 # PORTS
-tag top m4 0 $top_y
+tag top m4 $top_left $top_y
 foreach {net x} $ends {
     tag $net m2 $x $zone_bottom
 }
@@ -411,11 +417,11 @@ gds write sar_dac.gds
 # BRIDGE ALONE
 # The coupling bench subtracts this extraction, so that the bridge's own plate fringe is not
 # counted as coupling from dac_lsb to dac_top.
-draw_mim bridge_alone $bridge_side
+draw_mim bridge_alone $bridge_width $bridge_length
 square m4 $plate_x 0 0.4
 tag top m4 $plate_x 0
-square m4 [strip_x $bridge_side] 0 0.4
-tag lsb m4 [strip_x $bridge_side] 0
+square m4 [strip_x $bridge_width] 0 0.4
+tag lsb m4 [strip_x $bridge_width] 0
 select top cell
 extract all
 ext2spice lvs

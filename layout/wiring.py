@@ -40,6 +40,12 @@ errors = [sum(wiring[:level]) - level * mean for level in range(1, 32)]
 worst = max(range(31), key=lambda index: abs(errors[index]))
 print(f"level_error_ff worst {errors[worst]:.3f} at level {worst + 1} ({errors[worst] * LSB_PER_FF:.3f} LSB)")
 
+# LSB BOTTOM PLATES, PER HALF UNIT
+for bit in range(4, -1, -1):
+    halves = 2 ** (bit + 1)
+    print(f"bl{bit}   to top {pairs[frozenset((f'bl{bit}', 'top'))] / halves:.4f} fF, "
+          f"wiring to lsb {pairs[frozenset((f'bl{bit}', 'lsb'))] / halves:.3f} fF a half")
+
 # NODE TOTALS
 print(f"lsb_total_ff {total('lsb'):.2f} (to top {pairs[frozenset(('lsb', 'top'))]:.2f}, "
       f"to ground {total('lsb', exclude=['top'] + [f'bl{bit}' for bit in range(5)] + [f'bt{bit}' for bit in range(4)]):.2f})")
