@@ -1,6 +1,7 @@
+import os
 import sys
 
-from simulate import Corner, run
+from simulate import Corner, run, upper_levels
 from measure.boundary import boundary_codes, steps, worst_step_error
 from measure.waveform import MeasureError, column, read_table, value_at
 
@@ -11,6 +12,10 @@ EDGE = 2e-9
 
 corner = Corner()
 vdd = corner.vdd
+# a trim sweep sets the code with --at trim=N
+trim_code = int(float(os.environ.get("SIGNOFF_TRIM", NOMINAL_TRIM)))
+if not 0 <= trim_code <= 15:
+    sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
 
 # CODE SEQUENCE
 # Each boundary pair is applied back to back, so leakage on the floating dac_top between them is negligible.
@@ -36,39 +41,46 @@ def pwl(name):
 
 signals = [f"bm{i}" for i in range(30, -1, -1)] + [f"bl{bit}" for bit in range(4, -1, -1)]
 sources = "\n".join(f"v{name} {name}_source 0 pwl({pwl(name)})\n"
-                    f"xbuf_{name} {name}_source 0 0 vdda vdda {name} sky130_fd_sc_hd__buf_1" for name in signals)
-drivers = "\n".join(f"xd{name} {name} 0 0 0 p{name} vdda vdda 0 sar_drv" for name in signals)
-trim = "\n".join(f"vt{bit} t{bit} 0 {vdd if NOMINAL_TRIM >> bit & 1 else 0}\n"
-                 f"xt{bit} t{bit} pt{bit} lsb vdda 0 sar_trimsw" for bit in range(4))
-plates = " ".join(f"p{name}" for name in signals[:31]) + " psmp " + " ".join(f"p{name}" for name in signals[31:])
+                    f"xbuf_{name} {name}_source 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in signals)
+trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
 stop = ends[-1] + 10e-9
 
 deck = f"""* stoat_sar capacitor array boundary steps
 .include "{corner.header}"
 .include "{corner.netlist}"
+{upper_levels()}
 
+* SUPPLIES AND BIAS
 vvdda vdda 0 {vdd}
-vvmid vmid 0 {vdd / 2}
-vrst rst_source 0 pwl(0 {vdd} {RESET - 20e-9:.6e} {vdd} {RESET - 18e-9:.6e} 0)
-xbuf_rst rst_source 0 0 vdda vdda rst sky130_fd_sc_hd__buf_1
+vvddd vddd 0 {vdd}
+vvref vref 0 {vdd}
+ibias vdda ibias 100n
 
-* PLATE DRIVERS
+* CONTROL
+* The top plate is released once, and the comparator clock stays high (latch in reset) so that no
+* kickback reaches dac_top. smp stays low, so nothing samples.
+vrst rst_source 0 pwl(0 {vdd} {RESET - 20e-9:.6e} {vdd} {RESET - 18e-9:.6e} 0)
+xbuf_rst rst_source 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
+vsmp smp 0 0
+vclkc clkc_source 0 {vdd}
+xbuf_clkc clkc_source 0 0 vddd vddd clkc sky130_fd_sc_hd__buf_4
+vin vin 0 0
+
+* DRIVER BITS AND TRIM
 {sources}
-{drivers}
-xdsmp 0 0 0 0 psmp vdda vdda 0 sar_drv
 {trim}
 
-xtop top lsb ref vmid rst vdda 0 sar_topsw
-xdac top lsb {plates} pt3 pt2 pt1 pt0 0 sar_dac
+xana vin vref vdda 0 ibias rst smp clkc cmp {" ".join(signals)} trim3 trim2 trim1 trim0 sar_analog
+xbuf_cmp cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 
-.save v(top)
+.save v(xana.dac_top)
 .options klu
 .tran 1n {stop:.6e} 0 20n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata boundary.txt v(top)
+wrdata boundary.txt v(xana.dac_top)
 .endc
 .end
 """
@@ -76,15 +88,18 @@ run(corner, "boundary", deck)
 
 try:
     table = read_table(corner.folder / "boundary.txt")
-    time, top = column(table, "time"), column(table, "v(top)")
+    time, top = column(table, "time"), column(table, "v(xana.dac_top)")
     volts = {code: value_at(time, top, end - 2e-9) for code, end in zip(order, ends)}
     step_list = steps(volts)
 except MeasureError as problem:
     sys.exit(f"boundary: {problem}")
 
-print(f"Trim code {NOMINAL_TRIM} (untrimmed), corner {corner.name}")
+print(f"Trim code {trim_code}{' (untrimmed)' if trim_code == NOMINAL_TRIM else ''}, corner {corner.name}")
 print("boundary  step (LSB)")
 for k, step in enumerate(step_list, start=1):
     print(f"{32 * k:8d}  {step:.4f}")
-print(f"untrimmed_err_lsb = {worst_step_error(step_list):.4f}")
+print(f"trim_code = {trim_code}")
+print(f"worst_err_lsb = {worst_step_error(step_list):.4f}")
+if trim_code == NOMINAL_TRIM:
+    print(f"untrimmed_err_lsb = {worst_step_error(step_list):.4f}")
 print(f"mean_step_lsb = {sum(step_list) / len(step_list):.4f}")

@@ -3,7 +3,7 @@ import sys
 from simulate import Corner, run, upper_levels
 from measure.codes import errors, ideal_code, read_codes
 from measure.timing import lags
-from measure.waveform import MeasureError, column, read_table
+from measure.waveform import MeasureError, column, crossings, read_table
 
 PERIOD = 1 / 1.2e6
 CONVERSION = 12 * PERIOD
@@ -33,7 +33,7 @@ code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
 trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM_CODE >> bit & 1 else 0}" for bit in range(4))
 saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.xana.dac_lsb)", "v(xdut.rst)",
-         "v(xdut.smp)"]
+         "v(xdut.smp)", "v(xdut.xana.vg)"]
 
 deck = f"""* stoat_sar conversion of DC levels
 .include "{corner.header}"
@@ -76,7 +76,15 @@ try:
     ideals = [ideal_code(volts, vdd) for volts in inputs]
     error = errors(codes, ideals)
     top, lsb = column(table, "v(xdut.xana.dac_top)"), column(table, "v(xdut.xana.dac_lsb)")
-    smp_lags = lags(column(table, "time"), column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)"), vdd / 2)
+    time = column(table, "time")
+    smp_lags = lags(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)"), vdd / 2)
+    cuts = crossings(time, column(table, "v(xdut.xana.vg)"), 0.2 * vdd, rising=False)
+    cut_lags = []
+    for instant in crossings(time, column(table, "v(xdut.rst)"), vdd / 2, rising=False):
+        later = [when for when in cuts if when > instant]
+        if not later:
+            raise MeasureError(f"vg stays high after the sampling instant at {instant:g} s")
+        cut_lags.append(later[0] - instant)
 except MeasureError as problem:
     sys.exit(f"convert: {problem}")
 
@@ -90,7 +98,10 @@ print(f"hold_err_lsb = {max(abs(value) for value in error[:2])}")
 for level, code in zip(LEVELS, codes[2:]):
     print(f"code_{level} = {code}")
 print(f"top_past_rail_v = {max(max(top) - vdd, -min(top), 0):.4f}")
+print(f"top_below_vss_v = {max(0, -min(top)):.4f}")
+print(f"top_above_vdda_v = {max(0, max(top) - vdd):.4f}")
 print(f"lsb_past_rail_v = {max(max(lsb) - vdd, -min(lsb), 0):.4f}")
 print(f"smp_lag_ns = {min(smp_lags) * 1e9:.3f}")
 print(f"smp_lag_max_ns = {max(smp_lags) * 1e9:.3f}")
+print(f"cut_lag_max_ns = {max(cut_lags) * 1e9:.3f}")
 print(f"dac_top spans {min(top):.4f} to {max(top):.4f} V and dac_lsb {min(lsb):.4f} to {max(lsb):.4f} V")

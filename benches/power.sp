@@ -28,7 +28,7 @@ xdut vin vref vdda vddd 0 ibias clk rst_n trim3 trim2 trim1 trim0
 
 .save i(vvdda) i(vvddd) i(vvref)
 .options klu
-.tran 1n {51*period} 0 50n
+.tran 1n {38*period} 0 50n
 .control
 run
 set wr_singlescale

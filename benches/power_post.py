@@ -8,7 +8,7 @@ from measure.waveform import MeasureError, read_table
 
 PERIOD = 1 / 1.2e6
 START = 14 * PERIOD  # one whole conversion after the first sampling instant
-STOP = START + 36 * PERIOD
+STOP = START + 24 * PERIOD  # two whole conversions
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 try:

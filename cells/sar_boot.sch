@@ -9,124 +9,297 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vin_s}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vg}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=smp}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=rst}
+C {opin.sym} -400 200 0 0 {name=p6 lab=hold}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 
-T {INPUT SWITCH} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vin}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vg}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vin_s}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {about 250 Ohm, small beside the 1 kOhm source} -40 50 0 0 0.2 0.2 {}
+T {RST REPLICA} 0 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdda}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=rst_b}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
+T {same as the rst buffer of sar_topsw} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=rst_b}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=rst}
+C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
+T {same} 280 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vdda}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=rst_b}
+C {lab_pin.sym} 660 30 0 0 {name=l11 lab=rst_d}
+C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdda}
+T {same} 600 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=rst_d}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=rst_b}
+C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
+T {same} 920 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M5 W=56.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=rst_d}
+C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
+T {twice the gate load of the top and ref switches (20 + 7.6 um), so rst_d moves after their gates} 1240 50 0 0 0.2 0.2 {}
 
-T {BOOT CAPACITOR} 300 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=cap_top}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=cap_bot}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=cap_top}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=cap_top}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M3 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=cap_top}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=cap_bot}
-C {lab_pin.sym} 520 30 0 0 {name=l11 lab=cap_top}
-C {lab_pin.sym} 520 0 0 0 {name=l12 lab=cap_top}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M4 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=cap_top}
-C {lab_pin.sym} 680 0 0 0 {name=l14 lab=cap_bot}
-C {lab_pin.sym} 720 30 0 0 {name=l15 lab=cap_top}
-C {lab_pin.sym} 720 0 0 0 {name=l16 lab=cap_top}
-T {PMOS capacitors in their own well, held in inversion at Vgs = -vdda.
-2 pF, ten times the load on vg, for Vgs within 10 %} 260 50 0 0 0.2 0.2 {}
+T {TRACKING} 0 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l21 lab=vdda}
+C {lab_pin.sym} -20 300 0 0 {name=l22 lab=rst_d}
+C {lab_pin.sym} 20 330 0 0 {name=l23 lab=rst_e}
+C {lab_pin.sym} 20 300 0 0 {name=l24 lab=vdda}
+T {minimum} -40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 270 0 0 {name=l25 lab=rst_e}
+C {lab_pin.sym} 300 300 0 0 {name=l26 lab=rst_d}
+C {lab_pin.sym} 340 330 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 340 300 0 0 {name=l28 lab=vss}
+T {strong, so rst_e rises only once rst_d is near ground and the top-plate switches have let go} 280 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=M43 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 270 0 0 {name=l29 lab=vdda}
+C {lab_pin.sym} 620 300 0 0 {name=l30 lab=rst_e}
+C {lab_pin.sym} 660 330 0 0 {name=l31 lab=rst_late}
+C {lab_pin.sym} 660 300 0 0 {name=l32 lab=vdda}
+T {slow rise into M45, so tracking starts some 10 ns after the top-plate switches close} 600 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 270 0 0 {name=l33 lab=rst_late}
+C {lab_pin.sym} 940 300 0 0 {name=l34 lab=rst_e}
+C {lab_pin.sym} 980 330 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 980 300 0 0 {name=l36 lab=vss}
+T {quick fall, which ends tracking} 920 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M45 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=rst_late}
+C {lab_pin.sym} 1300 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1300 300 0 0 {name=l40 lab=vss}
+T {about 30 fF of gate load for the delay} 1240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l41 lab=vdda}
+C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=smp}
+C {lab_pin.sym} 1620 330 0 0 {name=l43 lab=trk_b}
+C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=vdda}
+T {minimum logic} 1560 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 270 0 0 {name=l45 lab=vdda}
+C {lab_pin.sym} 1900 300 0 0 {name=l46 lab=rst_late}
+C {lab_pin.sym} 1940 330 0 0 {name=l47 lab=trk_b}
+C {lab_pin.sym} 1940 300 0 0 {name=l48 lab=vdda}
+T {ends tracking, kept quick} 1880 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 270 0 0 {name=l49 lab=trk_b}
+C {lab_pin.sym} 2220 300 0 0 {name=l50 lab=rst_late}
+C {lab_pin.sym} 2260 330 0 0 {name=l51 lab=trk_n}
+C {lab_pin.sym} 2260 300 0 0 {name=l52 lab=vss}
+T {stacked pair} 2200 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 300 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 270 0 0 {name=l53 lab=trk_n}
+C {lab_pin.sym} 2540 300 0 0 {name=l54 lab=smp}
+C {lab_pin.sym} 2580 330 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 2580 300 0 0 {name=l56 lab=vss}
+T {stacked pair} 2520 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 300 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 270 0 0 {name=l57 lab=vdda}
+C {lab_pin.sym} 2860 300 0 0 {name=l58 lab=trk_b}
+C {lab_pin.sym} 2900 330 0 0 {name=l59 lab=track}
+C {lab_pin.sym} 2900 300 0 0 {name=l60 lab=vdda}
+T {minimum logic} 2840 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 0 {name=l61 lab=track}
+C {lab_pin.sym} 3180 300 0 0 {name=l62 lab=trk_b}
+C {lab_pin.sym} 3220 330 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 3220 300 0 0 {name=l64 lab=vss}
+T {minimum logic} 3160 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 300 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3540 270 0 0 {name=l65 lab=vdda}
+C {lab_pin.sym} 3500 300 0 0 {name=l66 lab=track}
+C {lab_pin.sym} 3540 330 0 0 {name=l67 lab=kick}
+C {lab_pin.sym} 3540 300 0 0 {name=l68 lab=vdda}
+T {fast rise, which makes the cut} 3480 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 300 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 270 0 0 {name=l69 lab=vdda}
+C {lab_pin.sym} 3820 300 0 0 {name=l70 lab=hold}
+C {lab_pin.sym} 3860 330 0 0 {name=l71 lab=kick}
+C {lab_pin.sym} 3860 300 0 0 {name=l72 lab=vdda}
+T {minimum logic} 3800 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 300 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4180 270 0 0 {name=l73 lab=kick}
+C {lab_pin.sym} 4140 300 0 0 {name=l74 lab=track}
+C {lab_pin.sym} 4180 330 0 0 {name=l75 lab=kick_n}
+C {lab_pin.sym} 4180 300 0 0 {name=l76 lab=vss}
+T {kick falls only once hold is high, so the drivers let go of the plates before vg rises} 4120 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4480 300 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4500 270 0 0 {name=l77 lab=kick_n}
+C {lab_pin.sym} 4460 300 0 0 {name=l78 lab=hold}
+C {lab_pin.sym} 4500 330 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 4500 300 0 0 {name=l80 lab=vss}
+T {same} 4440 350 0 0 0.2 0.2 {}
 
-T {CHARGE} 0 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l17 lab=vdda}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=vg}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=cap_top}
-C {lab_pin.sym} 20 300 0 0 {name=l20 lab=cap_top}
-T {well on cap_top, which rises above vdda} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l21 lab=cap_bot}
-C {lab_pin.sym} 280 300 0 0 {name=l22 lab=charge}
-C {lab_pin.sym} 320 330 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 320 300 0 0 {name=l24 lab=vss}
-T {minimum for a few ns recharge} 260 350 0 0 0.2 0.2 {}
+T {BOOT CAPACITOR} 0 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M14 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l81 lab=cap_top}
+C {lab_pin.sym} -20 600 0 0 {name=l82 lab=cap_bot}
+C {lab_pin.sym} 20 630 0 0 {name=l83 lab=cap_top}
+C {lab_pin.sym} 20 600 0 0 {name=l84 lab=cap_top}
+T {PMOS capacitors in their own well} -40 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=M15 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 570 0 0 {name=l85 lab=cap_top}
+C {lab_pin.sym} 300 600 0 0 {name=l86 lab=cap_bot}
+C {lab_pin.sym} 340 630 0 0 {name=l87 lab=cap_top}
+C {lab_pin.sym} 340 600 0 0 {name=l88 lab=cap_top}
+T {2 pF in all, ten times the load on vg} 280 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 600 0 0 {name=M16 W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 570 0 0 {name=l89 lab=cap_top}
+C {lab_pin.sym} 620 600 0 0 {name=l90 lab=cap_bot}
+C {lab_pin.sym} 660 630 0 0 {name=l91 lab=cap_top}
+C {lab_pin.sym} 660 600 0 0 {name=l92 lab=cap_top}
+T {for Vgs within 10 %} 600 650 0 0 0.2 0.2 {}
 
-T {BOOST} 600 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l25 lab=vin}
-C {lab_pin.sym} 580 300 0 0 {name=l26 lab=vg}
-C {lab_pin.sym} 620 330 0 0 {name=l27 lab=cap_bot}
-C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
-T {lifts cap_bot to vin in a few ns} 560 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l29 lab=cap_top}
-C {lab_pin.sym} 880 300 0 0 {name=l30 lab=pgate}
-C {lab_pin.sym} 920 330 0 0 {name=l31 lab=vg}
-C {lab_pin.sym} 920 300 0 0 {name=l32 lab=cap_top}
-T {charges about 0.2 pF on vg in a few ns} 860 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=vdda}
-C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=smp}
-C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=pgate}
-C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=vdda}
-T {minimum} 1160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 0 {name=l37 lab=pgate}
-C {lab_pin.sym} 1480 300 0 0 {name=l38 lab=vg}
-C {lab_pin.sym} 1520 330 0 0 {name=l39 lab=cap_bot}
-C {lab_pin.sym} 1520 300 0 0 {name=l40 lab=vss}
-T {minimum, holds M8 at Vgs = -vdda} 1460 350 0 0 0.2 0.2 {}
+T {CHARGE} 0 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l93 lab=vdda}
+C {lab_pin.sym} -20 900 0 0 {name=l94 lab=vg}
+C {lab_pin.sym} 20 930 0 0 {name=l95 lab=cap_top}
+C {lab_pin.sym} 20 900 0 0 {name=l96 lab=cap_top}
+T {well on cap_top. Wide, because it also stops cap_top rising far above vdda when M22 dumps vg into cap_bot} -40 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 900 0 0 {name=M18 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 870 0 0 {name=l97 lab=cap_bot}
+C {lab_pin.sym} 300 900 0 0 {name=l98 lab=charge}
+C {lab_pin.sym} 340 930 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 340 900 0 0 {name=l100 lab=vss}
+T {takes cap_bot and, through M22, vg to ground within a nanosecond of the kick} 280 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 900 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 870 0 0 {name=l101 lab=vdda}
+C {lab_pin.sym} 620 900 0 0 {name=l102 lab=kick}
+C {lab_pin.sym} 660 930 0 0 {name=l103 lab=kick_b}
+C {lab_pin.sym} 660 900 0 0 {name=l104 lab=vdda}
+T {minimum logic} 600 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 900 0 0 {name=M38 W=0.42 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 870 0 0 {name=l105 lab=kick_b}
+C {lab_pin.sym} 940 900 0 0 {name=l106 lab=kick}
+C {lab_pin.sym} 980 930 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 980 900 0 0 {name=l108 lab=vss}
+T {long, so M18 starts about 0.3 ns after the kick, once vg has met cap_bot} 920 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 900 0 0 {name=M39 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l109 lab=vdda}
+C {lab_pin.sym} 1260 900 0 0 {name=l110 lab=kick_b}
+C {lab_pin.sym} 1300 930 0 0 {name=l111 lab=charge}
+C {lab_pin.sym} 1300 900 0 0 {name=l112 lab=vdda}
+T {minimum logic} 1240 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 0 {name=l113 lab=charge}
+C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=kick_b}
+C {lab_pin.sym} 1620 930 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1620 900 0 0 {name=l116 lab=vss}
+T {minimum logic} 1560 950 0 0 0.2 0.2 {}
 
-T {GATE RESET} 0 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l41 lab=vg}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=vdda}
-C {lab_pin.sym} 20 630 0 0 {name=l43 lab=clamp}
-C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vss}
-T {discharges vg within 1 ns, ahead of the plate drivers} -40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l45 lab=clamp}
-C {lab_pin.sym} 280 600 0 0 {name=l46 lab=smp_b}
-C {lab_pin.sym} 320 630 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 320 600 0 0 {name=l48 lab=vss}
-T {same as M11} 260 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l49 lab=vdda}
-C {lab_pin.sym} 580 600 0 0 {name=l50 lab=smp_b}
-C {lab_pin.sym} 620 630 0 0 {name=l51 lab=clamp}
-C {lab_pin.sym} 620 600 0 0 {name=l52 lab=vdda}
-T {Holds clamp at vdda while tracking, so M11 never sees more than vdda across it.
-It also lifts vg at the start of tracking, which turns on M10.} 560 650 0 0 0.2 0.2 {}
+T {BOOST} 0 1040 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l117 lab=vin}
+C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=vg}
+C {lab_pin.sym} 20 1230 0 0 {name=l119 lab=cap_bot}
+C {lab_pin.sym} 20 1200 0 0 {name=l120 lab=cap_bot}
+T {lifts cap_bot to vin in a few ns, no faster than M21 can follow} -40 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1170 0 0 {name=l121 lab=cap_top}
+C {lab_pin.sym} 300 1200 0 0 {name=l122 lab=pgate}
+C {lab_pin.sym} 340 1230 0 0 {name=l123 lab=vg}
+C {lab_pin.sym} 340 1200 0 0 {name=l124 lab=cap_top}
+T {charges the vg wire and gates in a few ns} 280 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=M21 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1170 0 0 {name=l125 lab=pgate}
+C {lab_pin.sym} 620 1200 0 0 {name=l126 lab=vg}
+C {lab_pin.sym} 660 1230 0 0 {name=l127 lab=cap_bot}
+C {lab_pin.sym} 660 1200 0 0 {name=l128 lab=cap_bot}
+T {weak, so the kick on pgate outlasts the fall of vg} 600 1250 0 0 0.2 0.2 {}
 
-T {SMP INVERTER} 1200 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l53 lab=vdda}
-C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=smp}
-C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=smp_b}
-C {lab_pin.sym} 1220 600 0 0 {name=l56 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 0 {name=l57 lab=smp_b}
-C {lab_pin.sym} 1180 720 0 0 {name=l58 lab=smp}
-C {lab_pin.sym} 1220 750 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1220 720 0 0 {name=l60 lab=vss}
-T {minimum logic} 1160 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 600 0 0 {name=M16 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 570 0 0 {name=l63 lab=vdda}
-C {lab_pin.sym} 1330 600 0 0 {name=l64 lab=smp}
-C {lab_pin.sym} 1370 630 0 0 {name=l65 lab=charge}
-C {lab_pin.sym} 1370 600 0 0 {name=l66 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 720 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 690 0 0 {name=l67 lab=charge}
-C {lab_pin.sym} 1330 720 0 0 {name=l68 lab=smp}
-C {lab_pin.sym} 1370 750 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1370 720 0 0 {name=l70 lab=vss}
-T {The slow pull-up holds M6 off until vg is low.
-Otherwise M6 and M7 pull vin and the plates towards vss for a moment after smp falls.} 1310 790 0 0 0.2 0.2 {}
+T {CUT} 0 1340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l129 lab=pgate}
+C {lab_pin.sym} 0 1530 0 0 {name=l130 lab=kick}
+T {about 60 fF, six times pgate, so the kick spans most of vdda} -40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1500 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1470 0 0 {name=l131 lab=vg}
+C {lab_pin.sym} 300 1500 0 0 {name=l132 lab=pgate}
+C {lab_pin.sym} 340 1530 0 0 {name=l133 lab=cap_bot}
+C {lab_pin.sym} 340 1500 0 0 {name=l134 lab=cap_bot}
+T {takes vg to cap_bot within a few hundred ps, which opens every sampling switch} 280 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1500 0 0 {name=M36 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1470 0 0 {name=l135 lab=cap_top}
+C {lab_pin.sym} 620 1500 0 0 {name=l136 lab=pgate}
+C {lab_pin.sym} 660 1530 0 0 {name=l137 lab=vdda}
+C {lab_pin.sym} 660 1500 0 0 {name=l138 lab=vdda}
+T {takes cap_top to vdda at the kick, so the charge of vg leaves through vdda and not over the top of the boot capacitor. Body on vdda in an isolated p-well} 600 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1500 0 0 {name=M23 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1470 0 0 {name=l139 lab=cap_top}
+C {lab_pin.sym} 940 1500 0 0 {name=l140 lab=vg}
+C {lab_pin.sym} 980 1530 0 0 {name=l141 lab=pgate}
+C {lab_pin.sym} 980 1500 0 0 {name=l142 lab=cap_top}
+T {takes pgate to cap_top once vg is low, so pgate follows cap_top down} 920 1550 0 0 0.2 0.2 {}
 
-T {WIRE ESTIMATE} 1500 500 0 0 0.3 0.3 {}
-C {capa.sym} 1500 630 0 0 {name=Cw_vg value=30f}
-C {lab_pin.sym} 1500 600 0 0 {name=l61 lab=vg}
-C {lab_pin.sym} 1500 660 0 0 {name=l62 lab=vss}
-T {vg runs along all 32 sampling drivers} 1460 700 0 0 0.2 0.2 {}
+T {SENSE VG LOW} 0 1640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l143 lab=vdda}
+C {lab_pin.sym} -20 1800 0 0 {name=l144 lab=trk_b}
+C {lab_pin.sym} 20 1830 0 0 {name=l145 lab=clamp}
+C {lab_pin.sym} 20 1800 0 0 {name=l146 lab=vdda}
+T {holds clamp at vdda while tracking, so M25 never sees more than vdda} -40 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1800 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1770 0 0 {name=l147 lab=vg}
+C {lab_pin.sym} 300 1800 0 0 {name=l148 lab=vdda}
+C {lab_pin.sym} 340 1830 0 0 {name=l149 lab=clamp}
+C {lab_pin.sym} 340 1800 0 0 {name=l150 lab=clamp}
+T {clamp follows vg once vg is below vdda less a threshold} 280 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1800 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1770 0 0 {name=l151 lab=vdda}
+C {lab_pin.sym} 620 1800 0 0 {name=l152 lab=track}
+C {lab_pin.sym} 660 1830 0 0 {name=l153 lab=drive_p}
+C {lab_pin.sym} 660 1800 0 0 {name=l154 lab=vdda}
+T {series pair} 600 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1770 0 0 {name=l155 lab=drive_p}
+C {lab_pin.sym} 940 1800 0 0 {name=l156 lab=clamp}
+C {lab_pin.sym} 980 1830 0 0 {name=l157 lab=drive}
+C {lab_pin.sym} 980 1800 0 0 {name=l158 lab=vdda}
+T {series pair} 920 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1800 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1770 0 0 {name=l159 lab=drive}
+C {lab_pin.sym} 1260 1800 0 0 {name=l160 lab=clamp}
+C {lab_pin.sym} 1300 1830 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1300 1800 0 0 {name=l162 lab=vss}
+T {strong, which puts the trip point of clamp near 0.5 V} 1240 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l163 lab=drive}
+C {lab_pin.sym} 1580 1800 0 0 {name=l164 lab=track}
+C {lab_pin.sym} 1620 1830 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 1620 1800 0 0 {name=l166 lab=vss}
+T {releases the plates at once when tracking starts} 1560 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 1800 0 0 {name=M30 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1770 0 0 {name=l167 lab=vdda}
+C {lab_pin.sym} 1900 1800 0 0 {name=l168 lab=drive}
+C {lab_pin.sym} 1940 1830 0 0 {name=l169 lab=hold}
+C {lab_pin.sym} 1940 1800 0 0 {name=l170 lab=vdda}
+T {drives 33 driver inputs and the hold wire} 1880 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1800 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1770 0 0 {name=l171 lab=hold}
+C {lab_pin.sym} 2220 1800 0 0 {name=l172 lab=drive}
+C {lab_pin.sym} 2260 1830 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 2260 1800 0 0 {name=l174 lab=vss}
+T {same} 2200 1850 0 0 0.2 0.2 {}
+
+T {INPUT SWITCH} 0 1940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M32 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l175 lab=vin}
+C {lab_pin.sym} -20 2100 0 0 {name=l176 lab=vg}
+C {lab_pin.sym} 20 2130 0 0 {name=l177 lab=vin_s}
+C {lab_pin.sym} 20 2100 0 0 {name=l178 lab=vin_s}
+T {about 250 Ohm. Body on vin_s in an isolated p-well (deep n-well at vdda), so the gate is never more than vdda over the body} -40 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2100 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2070 0 0 {name=l179 lab=vin_s}
+C {lab_pin.sym} 300 2100 0 0 {name=l180 lab=drive}
+C {lab_pin.sym} 340 2130 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 340 2100 0 0 {name=l182 lab=vss}
+T {grounds vin_s, the switch bodies, while the plates are driven} 280 2150 0 0 0.2 0.2 {}

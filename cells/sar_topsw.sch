@@ -14,18 +14,18 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
 
 T {TOP AND REF SWITCHES} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst_d}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vmid}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {LVT at vmid, under 1 kOhm at ss_cold so dac_top stays inside the rails on a full-scale step} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=3.3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Standard Vt, because an LVT switch leaks nA once dac_top is near ground at ff_hot. About 4 kOhm at vmid at ss_cold and 21 pA off at 0 V at ff_hot. Wider switches inject more charge than the ratio below can match} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=7.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=ref}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=rst_d}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vmid}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {M1 scaled by the ref to top capacitance, so both nodes take the same injection step} 360 50 0 0 0.2 0.2 {}
+T {M1 scaled by the ref to top capacitance, so both nodes take the same injection step. Set by track at tt, ss_cold and ff_hot} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=lsb}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=rst_d}
@@ -60,14 +60,14 @@ C {lab_pin.sym} -20 670 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 20 700 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 670 0 0 {name=l28 lab=vss}
 T {minimum} -40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 550 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 550 0 0 {name=M6 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 520 0 0 {name=l29 lab=vdda}
 C {lab_pin.sym} 280 550 0 0 {name=l30 lab=rst_b}
 C {lab_pin.sym} 320 580 0 0 {name=l31 lab=rst_d}
 C {lab_pin.sym} 320 550 0 0 {name=l32 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 300 670 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 670 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 640 0 0 {name=l33 lab=rst_d}
 C {lab_pin.sym} 280 670 0 0 {name=l34 lab=rst_b}
 C {lab_pin.sym} 320 700 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 670 0 0 {name=l36 lab=vss}
-T {edges near 1 ns on the 20 fF of switch gates, the same for top and ref} 260 720 0 0 0.2 0.2 {}
+T {edges near 1 ns on the 45 fF of switch gates, the same for top and ref} 260 720 0 0 0.2 0.2 {}

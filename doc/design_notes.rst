@@ -105,3 +105,74 @@ Crossings
 ``dac_top`` 0.137 V past a rail, ``vmid`` 19.7 mV off mid-rail, noise 0.274 mV rms, untrimmed
 boundary step error 0.186 LSB. Passives against transistors and ``convert`` at the crossings
 were not run.
+
+Top-plate switch leaking near ground
+------------------------------------
+
+The LVT ``dac_top`` switch of W/L 8/0.15 conducted once the first trial took ``dac_top`` near
+ground. With ``dac_top`` held at the first trial's lowest level (VDDA/2 - 0.47 VREF - 0.05 V) for
+one period, ``topsw_leak`` measured 3.4 nA and 1.5 LSB of lost charge at ff_hot. The top and ref
+switches are now standard-Vt NMOS, and the same bench gives 15 pA and 0.007 LSB at ff_hot. The
+switch is about 4 kOhm at ``vmid`` at ss_cold, so the tracking loop through 1.1 pF still settles
+in a few nanoseconds.
+
+Injection of a wide standard-Vt switch
+--------------------------------------
+
+The first standard-Vt switch was W = 40 um, sized for the same on-resistance as the LVT one at
+ss_cold. Its channel charge moved ``dac_top`` by 20 to 27 mV when ``rst`` fell, and the matching
+switch on ``cmp_ref`` missed it by 3 % at tt and 7 % at ff_hot, because ``dac_top`` sees the plates
+through the 1 kOhm source while ``cmp_ref`` sees only its hold capacitor. ``track`` read 0.45 LSB
+of sampling error at tt and 1.14 LSB at ff_hot. At W = 20 um the step is 7 to 15 mV, and the
+``cmp_ref`` switch was set to W = 8.1 um from scratch runs of ``track`` at tt, ss_cold and ff_hot.
+
+Ringing on a held node's current
+--------------------------------
+
+``topsw_leak`` first integrated the current of the source that holds ``dac_top``. The trapezoidal
+rule rang on that current by +-2.5 uA from one time point to the next, so the integral was noise
+and disagreed with the average. The deck now uses gear integration and a lower abstol, and the
+integral and the average agree.
+
+``vmid`` pulled by mirror mismatch
+----------------------------------
+
+With the kit's mismatch on, ``vmid`` landed up to 71 mV from VDDA/2 at tt and 186 mV at ss_cold
+(``vmid``, 8 samples), against 50 mV. The follower copies the divider node ``center`` within a
+few millivolts, and ``center`` absorbs the difference between the source current of M6 and the
+sink current of M9 (19.7 nA against 13.2 nA in one tt sample). The standard-Vt divider draws only
+0.2 nA at ss_cold, so it moved by tens of millivolts. Four times larger mirrors alone still gave
+152 mV at ss_cold. The divider is now eleven LVT PMOS of W/L 0.42/8 in series on each side (4 to
+48 nA over the corners), and the mirror and sink devices have 4 to 16 times their former area at the
+same W/L. The worst of 8 samples is now 12.2 mV at every corner and at both supply crossings, and
+the cell draws 49 to 96 nA. A current-steering pair on ``center`` was tried and dropped, because its
+own offset was 17 to 30 mV.
+
+Comparator offset with mismatch
+-------------------------------
+
+``cmp_offset`` gives an input offset sigma of 6.6 mV at tt, 3.9 mV at ss_cold and 10 mV at ff_hot
+(8 samples), about 2 to 6 LSB. The nominal offset is below 0.02 mV. The latch's input pair,
+divided by the low gain of the triode-loaded preamplifier, dominates. An offset shifts every code
+alike and costs no linearity, so the row is printed for the model and the datasheet. A part's offset
+stays uncorrected until a larger preamplifier gain or an offset trim is designed.
+
+Sampling gain lost through a driver's body
+------------------------------------------
+
+With the sampling switches' bodies moved to ``vin_s``, the LSB drivers (whose plates sit at ground)
+forward-biased that junction, and ``vin`` sagged by 55 mV through the 1 kOhm source. ``weights``
+read a sampling gain of 0.42 to 0.55. The LSB drivers now take ground as their ``vin_s``, because
+they never sample.
+
+Benches that weigh the array
+----------------------------
+
+Three effects of the comparator moved the first weights, and ``weights`` now avoids each:
+
+- The comparator couples ``dac_top`` into ``cmp_ref`` by about 4 %, so weighing ``dac_top`` against
+  ``cmp_ref`` put the gain 2.5 % high. Units are weighed at ``dac_top`` alone.
+- The comparator's input capacitance depends on the sign of its input, so units stepped on one side
+  of ``vmid`` read 0.34 % light. Every unit step crosses ``vmid``.
+- A run that starts with ``smp`` high leaves the bootstrap capacitor uncharged. The bench starts with
+  ``smp`` low.

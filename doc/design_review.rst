@@ -107,3 +107,68 @@ design carries and the run that covers it. No limit was eased for any of them.
        same rising edge that closes the top-plate switches.
      - Every ``convert`` run, whose codes would show a random LSB. The logic bench that checks
        the edge order is not built yet and is on the pending list.
+
+The first cut was read again as a design review, with block runs and whole-macro ``convert`` runs,
+and six more findings (10 to 15) came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The plates followed ``vin`` until ``smp`` fell 6 to 15 ns after the sampling instant. A
+       full-scale step with a 2 ns edge 3 ns after the instant pushed the floating ``dac_top`` to
+       -0.62 V and lost 172 LSB, and ``convert`` with such edges read VREF as code 840.
+     - high
+     - ``sar_boot`` ends tracking from ``rst`` itself, through a local copy of the top-plate
+       switches' ``rst`` buffer, and cuts ``vg`` about 1 ns after the instant (1.1 to 1.9 ns to
+       20 % of the supply). The 22-cell delay chain is gone, and ``smp`` only has to rise after
+       ``rst``.
+     - ``hold`` applies full-scale steps with 2 ns edges 1 ns and 5 ns after the instant, both
+       ways, at every corner (row ``hold_window``). ``convert_hold`` is kept, and ``convert``
+       prints the cut delay (``cut_lag_max_ns``).
+   * - 11
+     - For an input near VREF the first trial holds ``dac_top`` near ground, where the LVT
+       top-plate switch leaked 3.4 nA at ff_hot, 1.5 LSB over one period.
+     - medium
+     - Standard-Vt top and ref switches (W = 20 and 8.1 um), 15 pA and 0.007 LSB at ff_hot, and
+       the injection ratio set again at three corners.
+     - ``topsw_leak`` at every corner (row ``topsw_leak``, 0.1 LSB). Rows on ``dac_top`` below
+       -0.05 V in ``convert`` and ``track`` (see the open items).
+   * - 12
+     - The plates that go to VSS and the bootstrap's bottom-plate reset raced the fall of
+       ``vg``, so ``dac_top`` dipped to -0.195 V at ff_hot, more with a slower ``smp`` edge.
+     - medium
+     - The drivers take the plates only once ``sar_boot`` senses ``vg`` low (its ``hold``
+       output, shared by the 33 sampling drivers). Wire loads of 10 to 40 fF are placed on
+       ``smp``, ``vg``, ``vin_s``, ``hold``, ``rst`` and the 36 driver bits in ``sar_analog``.
+     - Rows ``convert_top_rails``, ``convert_top_below_vss``, ``track_top_rails`` and
+       ``track_top_below_vss`` at every corner. ``dac_top`` still falls below -0.05 V at the
+       cut after a sample near VREF, listed as open.
+   * - 13
+     - ``sar_boot``'s reset pull-down of ``vg`` saw 2.93 V at ff_hot.
+     - medium
+     - The reset path was replaced, and the sampling switches' bodies sit on ``vin_s`` in an
+       isolated p-well, so their gate-to-body voltage stays at VDDA. The new cut still puts
+       about 2.6 V across two devices of ``sar_boot`` for about 0.5 ns, listed as open.
+     - ``stress`` at every corner (row ``device_voltage``, the corner's supply plus 0.1 V).
+   * - 14
+     - ``convert`` took 15 to 16 minutes a corner and ``power`` 14 minutes, against time-outs of
+       20 and 15, and a busy CI run timed out.
+     - high
+     - A 13-device plate driver, the cut of finding 10 in place of the delay chain, ``power``
+       over about three conversions. ``convert`` takes 2.5 to 4 minutes a corner. Its codes and
+       ``dac_top`` extremes were unchanged at ``reltol=1e-4`` at tt (5 minutes, 29,500 time
+       points against 14,600).
+     - The run-time table in the README, and every bench's time-out at about twice its time.
+   * - 15
+     - ``track`` and ``boundary`` assembled the array, drivers and switches by hand.
+     - low
+     - Every bench instantiates ``sar_analog``, ``stoat_sar`` or one leaf cell and drives its
+       pins.
+     - Reading the decks in ``benches/``.

@@ -42,32 +42,11 @@ abridge_out
 xbuf_rst pre_rst vss vss vddd vddd rst sky130_fd_sc_hd__buf_4
 
 * SAMPLING DELAY
-* smp trails rst by 22 delay buffers at both edges (5.6 to 6.5 ns at ff_hot, 11.4 to
-* 14.5 ns at ss_cold). dlygate4sd3_1 is avoided because its long-channel hvt PMOS
-* bin has invalid model parameters at ss.
+* smp only has to rise after rst. sar_boot starts tracking from its own delayed copy of rst and ends it
+* from rst, so neither edge of smp sets a timing. dlygate4sd3_1 is avoided because its long-channel hvt
+* PMOS bin has invalid model parameters at ss.
 xdly1 rst vss vss vddd vddd smp_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly2 smp_1 vss vss vddd vddd smp_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly3 smp_2 vss vss vddd vddd smp_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly4 smp_3 vss vss vddd vddd smp_4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly5 smp_4 vss vss vddd vddd smp_5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly6 smp_5 vss vss vddd vddd smp_6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly7 smp_6 vss vss vddd vddd smp_7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly8 smp_7 vss vss vddd vddd smp_8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly9 smp_8 vss vss vddd vddd smp_9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly10 smp_9 vss vss vddd vddd smp_10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly11 smp_10 vss vss vddd vddd smp_11 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly12 smp_11 vss vss vddd vddd smp_12 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly13 smp_12 vss vss vddd vddd smp_13 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly14 smp_13 vss vss vddd vddd smp_14 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly15 smp_14 vss vss vddd vddd smp_15 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly16 smp_15 vss vss vddd vddd smp_16 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly17 smp_16 vss vss vddd vddd smp_17 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly18 smp_17 vss vss vddd vddd smp_18 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly19 smp_18 vss vss vddd vddd smp_19 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly20 smp_19 vss vss vddd vddd smp_20 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly21 smp_20 vss vss vddd vddd smp_21 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly22 smp_21 vss vss vddd vddd smp_22 sky130_fd_sc_hd__clkdlybuf4s50_1
-xbuf_smp smp_22 vss vss vddd vddd smp sky130_fd_sc_hd__buf_4
+xdly2 smp_1 vss vss vddd vddd smp sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * COMPARATOR CLOCK
 xbuf_clkc clk vss vss vddd vddd clkc sky130_fd_sc_hd__buf_4

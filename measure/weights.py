@@ -1,0 +1,78 @@
+from .boundary import worst_step_error
+from .waveform import MeasureError
+
+UNITS = 31
+LSB_BITS = 5
+CODES = 1024
+
+
+def sampling_gain(first, second, vin_first, vin_second, added=0.0):
+    """dac_top against vmid after sampling two inputs, the second read with plates of `added` volts more raised."""
+    if vin_second == vin_first:
+        raise MeasureError("the two sampled inputs are equal")
+    gain = (first - second + added) / (vin_second - vin_first)
+    if not 0 < gain < 1:
+        raise MeasureError(f"sampling gain {gain:.4f} is outside 0 to 1")
+    return gain
+
+
+def in_lsb(volts, gain, vref):
+    return CODES * volts / (gain * vref)
+
+
+def trim_weight(delta, lsb_before, vref):
+    """A trim plate switched from dac_lsb to VSS acts as a plate stepped from the old dac_lsb voltage to 0 V.
+
+    Returns the dac_top step that a full VREF swing of that plate would give.
+    """
+    if abs(lsb_before) < 0.05 * vref:
+        raise MeasureError(f"dac_lsb at {lsb_before:.4f} V is too close to VSS to weigh a trim plate")
+    return -delta * vref / lsb_before
+
+
+def endpoint_inl(units):
+    """Signed INL of the 32 MSB levels against the line through the first and last."""
+    if len(units) != UNITS:
+        raise MeasureError(f"{len(units)} MSB unit weights, {UNITS} expected")
+    levels = [0.0]
+    for weight in units:
+        levels.append(levels[-1] + weight)
+    slope = levels[-1] / UNITS
+    if slope <= 0:
+        raise MeasureError("the MSB levels do not rise")
+    return [level - index * slope for index, level in enumerate(levels)]
+
+
+def worst(values):
+    if not values:
+        raise MeasureError("no values")
+    return max(abs(value) for value in values)
+
+
+def boundary_steps(units, bits):
+    """Step k + 1 turns MSB unit k on and every LSB bit off."""
+    if len(units) != UNITS:
+        raise MeasureError(f"{len(units)} MSB unit weights, {UNITS} expected")
+    if len(bits) != LSB_BITS:
+        raise MeasureError(f"{len(bits)} LSB bit weights, {LSB_BITS} expected")
+    return [weight - sum(bits) for weight in units]
+
+
+def step_error(units, bits):
+    return worst_step_error(boundary_steps(units, bits))
+
+
+def trim_step(units, bits_low, bits_high, code_low, code_high):
+    """Mean move of the boundary steps for one trim code between two trim codes."""
+    if code_high == code_low:
+        raise MeasureError("the two trim codes are equal")
+    low = boundary_steps(units, bits_low)
+    high = boundary_steps(units, bits_high)
+    return (sum(high) / len(high) - sum(low) / len(low)) / (code_high - code_low)
+
+
+def sample_unit(units):
+    """The sample-only unit is never switched, so its weight is what the sampling gain leaves."""
+    if len(units) != UNITS:
+        raise MeasureError(f"{len(units)} MSB unit weights, {UNITS} expected")
+    return CODES - sum(units)
