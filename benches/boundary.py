@@ -7,6 +7,7 @@ from measure.waveform import MeasureError, column, read_table, value_at
 
 NOMINAL_TRIM = 8
 RESET = 1e-6
+TRACK_START = 0.2e-6
 SLOT = 500e-9
 EDGE = 2e-9
 
@@ -57,14 +58,17 @@ vvref vref 0 {vdd}
 ibias vdda ibias 100n
 
 * CONTROL
-* The top plate is released once, and the comparator clock stays high (latch in reset) so that no
-* kickback reaches dac_top. smp stays low, so nothing samples.
+* One tracking phase at mid-scale sets the bootstrap up and ends with the top plate released, as in
+* the macro, and the codes then keep dac_top within vmid +- 0.45 VREF. The comparator clock stays
+* high (latch in reset) so that no kickback reaches dac_top.
 vrst rst_source 0 pwl(0 {vdd} {RESET - 20e-9:.6e} {vdd} {RESET - 18e-9:.6e} 0)
 xbuf_rst rst_source 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
-vsmp smp 0 0
+vsmp smp_source 0 pwl(0 0 {TRACK_START:.6e} 0 {TRACK_START + 2e-9:.6e} {vdd} {RESET:.6e} {vdd} {RESET + 2e-9:.6e} 0)
+xbuf_smp smp_source 0 0 vddd vddd smp sky130_fd_sc_hd__buf_4
 vclkc clkc_source 0 {vdd}
 xbuf_clkc clkc_source 0 0 vddd vddd clkc sky130_fd_sc_hd__buf_4
-vin vin 0 0
+vin vin_source 0 {vdd / 2}
+rin vin_source vin 1k
 
 * DRIVER BITS AND TRIM
 {sources}

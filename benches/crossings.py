@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CROSSINGS = ["ss_cold", "ff_lowv_hot", "ss_hot", "ss_rc_low", "ff_rc_high"]
-BLOCK_BENCHES = ["track", "topsw_leak", "cmp_noise", "boundary"]
+BLOCK_BENCHES = ["track", "hold", "stress", "topsw_leak", "boundary", "cmp_noise", "cmp_offset", "vmid"]
 MACRO_CROSSING = "ff_lowv_hot"
 VERDICT = re.compile(r"^row (\w+), (.+?): (.+?) at (\w+)$")
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note gives a failure met while building the first cut, its cause and the fix that the
+Each note gives a failure met while building the converter, its cause and the fix that the
 design now carries. Figures name the bench and corner that showed them.
 
 Comparator triode loads saturated
@@ -47,9 +47,10 @@ Drivers enabled before ``vg`` fell
 
 When ``smp`` fell, the drivers took their plates to the reference rails while the sampling
 switches were still on, and the boot switch's bottom-plate reset pulled ``vin_s`` to ground.
-``dac_top`` reached 1.81 V at ss_cold and -0.245 V at ff_hot. The driver now waits for a delayed
-copy of ``smp`` (a long-channel inverter), and the bottom-plate reset in ``sar_boot`` is slowed,
-so the plates move only after ``vg`` is low.
+``dac_top`` reached 1.81 V at ss_cold and -0.245 V at ff_hot. The first fix delayed each driver
+by a long-channel inverter on ``smp``, which still raced ``vg`` (-0.195 V at ff_hot, -0.36 V with
+a slower ``smp`` edge). ``sar_boot`` now senses ``vg`` itself and raises ``hold`` only once ``vg`` is
+low, and every sampling driver waits for ``hold``.
 
 Controller outputs above bit 31
 -------------------------------
@@ -76,26 +77,52 @@ holds ``rst_n`` low across one rising clock edge.
 Whole-macro run time
 --------------------
 
-The macro holds about 1,250 transistors, 850 of them in the 37 plate drivers, and every time
-point costs about 40 ms. Two attempts so far:
+The first cut held about 1,250 transistors, 850 of them in the 37 plate drivers, and every time
+point cost about 40 ms. Attempts, in order:
 
 - ``reltol=1e-4`` and a 10 ns step limit: the ``convert`` run at tt had not finished after
   20 minutes and was stopped.
-- KLU, ``reltol=1e-3`` for this deck alone and a 50 ns step limit: the ten conversions take
-  12.7 minutes at tt on an idle machine (17,900 time points), and 15 to 16 minutes a corner in
-  the CI run, with exact codes.
+- KLU, ``reltol=1e-3`` for this deck alone and a 50 ns step limit: 12.7 minutes at tt on an idle
+  machine (17,900 time points), and 15 to 16 minutes a corner in a CI run, which then timed out
+  ``power`` on a busy machine.
+- A 13-device plate driver (its enable logic now lives once in ``sar_boot``) and the 22-cell
+  ``smp`` delay chain cut to two cells: ``convert`` takes 2.5 to 4 minutes a corner and ``power``
+  about 2 minutes. At ``reltol=1e-4`` the codes were the same at tt and the ``dac_top`` and
+  ``dac_lsb`` extremes moved by under 2 mV, in 5 minutes with twice the time points, so ``convert``
+  stays at ``1e-3``.
 
-The budget of 5 minutes stays open. The next step is a leaner plate driver, since the drivers
-hold two thirds of the devices.
+Bootstrap failures met while moving the cut to ``rst``
+------------------------------------------------------
 
-``dac_top`` below ground at ff_hot
-----------------------------------
+- With the sampling switches' bodies on the shared ``vin_s``, the LSB drivers' switch drains sat at
+  ground under a body at ``vin`` and conducted about 0.5 mA, and VREF converted as 682. The LSB
+  drivers now take ground as their ``vin_s``.
+- The charge of ``vg``, dumped into ``cap_bot`` at the cut, lifted the floating boot capacitor, and
+  ``cap_top`` reached 4.17 V. M36 now takes ``cap_top`` to VDDA at the kick, and M17 is wider.
+- After a sample at 0 V, ``vg`` was only at 0.7 V 1.2 ns after the cut, so the input's up-step
+  turned the switch on again and the bootstrap latched back into tracking. M18 now takes
+  ``cap_bot`` and ``vg`` to ground 0.3 ns after the kick.
+- A strong keeper (M23) undid the kick, and ``vg`` reached only 1.39 V at VREF. The kick
+  capacitor is 60 fF and the keeper a weak W/L 0.42/0.3.
+- Tracking began while the top-plate switches were still closing, and ``dac_top`` reached 1.86 V
+  at ss_cold. Tracking now waits for ``rst_late``, about 10 ns after the switches' gate.
 
-Not a failure yet, but the tightest margin of the first cut. When ``smp`` falls after the
-conversion at VREF, the first trial puts ``dac_top`` about 0.06 V above ground at ff_hot, and for
-a few nanoseconds the plates that go to ground move before those that stay at VREF. ``dac_top``
-then dips to -0.195 V (``convert`` at ff_hot), against the project's 0.2 V row. Matching the
-delays of the two driver paths would buy margin.
+Open: the cut still puts about 2.6 V across M21 and M22 of ``sar_boot`` for about 0.5 ns, because
+the kicked ``pgate`` cannot follow the falling boot capacitor (``stress``, 0.68 to 0.77 V over the
+supply). This is the first attempt at the device-voltage row, and it stays on the pending list.
+
+``dac_top`` below ground after a sample near VREF
+-------------------------------------------------
+
+For an input near VREF the first trial puts ``dac_top`` within about 0.05 V of ground, and in the
+first cut the plates that go to ground moved before those that stay at VREF, so ``dac_top`` dipped
+to -0.195 V at ff_hot. With the drivers waiting for ``hold`` the dip is set by the cut itself: once
+the top-plate switch is open, the plates, ``vin_s`` and ``dac_top`` float together, and the falling
+``vg`` pulls them down through the gate capacitance of the 33 sampling switches. ``convert`` and
+``track`` read 0.054 V below ground at ss_cold on the drawn array. A 35 to 60 fF cancelling
+capacitor from the kick to ``vin_s`` slowed the cut and was dropped. The open switch conducts a few
+nanoamps for a few nanoseconds there, far below 0.1 LSB, but the rows at 0.05 V below ground are
+not met and stay on the pending list.
 
 Crossings
 ---------
@@ -156,14 +183,6 @@ Comparator offset with mismatch
 divided by the low gain of the triode-loaded preamplifier, dominates. An offset shifts every code
 alike and costs no linearity, so the row is printed for the model and the datasheet. A part's offset
 stays uncorrected until a larger preamplifier gain or an offset trim is designed.
-
-Sampling gain lost through a driver's body
-------------------------------------------
-
-With the sampling switches' bodies moved to ``vin_s``, the LSB drivers (whose plates sit at ground)
-forward-biased that junction, and ``vin`` sagged by 55 mV through the 1 kOhm source. ``weights``
-read a sampling gain of 0.42 to 0.55. The LSB drivers now take ground as their ``vin_s``, because
-they never sample.
 
 Benches that weigh the array
 ----------------------------
