@@ -11,7 +11,7 @@ CONFIG = "benches/crossings.toml"
 CROSSINGS = ["ss_cold", "ff_lowv_hot", "ss_hot", "ss_rc_low", "ff_rc_high"]
 BLOCK_BENCHES = ["track", "hold", "stress", "topsw_leak", "boundary", "cmp_noise", "cmp_offset", "vmid"]
 MACRO_CROSSING = "ff_lowv_hot"
-VERDICT = re.compile(r"^row (\w+), (.+?): (.+?) at (\w+)$")
+VERDICT = re.compile(r"^row (\w+), (.+?): (.+?) at (\w+)(?: sample \d+)?(?:[,;] .*)?$")
 
 
 def simulate(corner, benches, cores):
@@ -25,13 +25,17 @@ def simulate(corner, benches, cores):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cores", type=int, default=8)
-    cores = parser.parse_args().cores
+    parser.add_argument("--table-only", action="store_true", help="read the logs of the last run again")
+    arguments = parser.parse_args()
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
 
     plan = [(corner, BLOCK_BENCHES + (["convert"] if corner == MACRO_CROSSING else [])) for corner in CROSSINGS]
-    share = max(1, cores // len(plan))
-    with ThreadPoolExecutor(len(plan)) as pool:
-        results = list(pool.map(lambda item: simulate(*item, share), plan))
+    if arguments.table_only:
+        results = [(corner, (ROOT / "build" / "crossings" / f"{corner}.log").read_text()) for corner, _ in plan]
+    else:
+        share = max(1, arguments.cores // len(plan))
+        with ThreadPoolExecutor(len(plan)) as pool:
+            results = list(pool.map(lambda item: simulate(*item, share), plan))
 
     # TABLE OF VERDICTS
     # Each cell quotes signoff's own verdict line for the row at that crossing.

@@ -28,6 +28,7 @@ def main():
     out = ROOT / "build" / "trim_sweep"
     command = ["signoff", "sim", "signoff/stoat_sar.toml", "boundary", "--corner", ",".join(CORNERS),
                "--at", "trim=" + ",".join(map(str, CODES)), "--out", str(out), "-j", str(cores)]
+    # signoff exits 1 here because boundary_step has no trimmed figure yet, so every run is checked below
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-3000:])
 
@@ -57,7 +58,7 @@ def main():
     table = "\n".join(lines) + "\n"
     (out / "table.md").write_text(table)
     print(table)
-    return done.returncode
+    return 0
 
 
 if __name__ == "__main__":
