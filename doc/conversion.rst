@@ -2,9 +2,12 @@ Conversion timing
 =================
 
 A conversion takes 12 periods of the 1.2 MHz clock, counted 0 to 11 on rising edges. The
-controller changes every output on a rising edge, and ``smp`` is ``rst`` delayed through 22 kit
-delay cells, so it trails ``rst`` at both edges. The comparator settles a trial while the clock
-is high and regenerates while it is low. Its output latch holds the decision through the next
+controller changes every output on a rising edge, and ``smp`` is ``rst`` through two kit delay
+cells. ``sar_boot`` sets both ends of tracking from ``rst`` itself: tracking starts once ``smp``
+is high and ``rst_late`` (about 10 ns after the top-plate switches' gate) has risen, and it ends
+when a local copy of the top-plate switches' ``rst`` buffer falls, so the plates are cut from the
+input about 1 ns after the sampling instant. The comparator settles a trial while the clock is
+high and regenerates while it is low. Its output latch holds the decision through the next
 rising edge, where the controller captures it.
 
 .. list-table::
@@ -12,27 +15,27 @@ rising edge, where the controller captures it.
 
    * - Rising edge that starts count
      - ``rst``
-     - ``smp``
+     - Sampling switches (``vg``)
      - Trial code on the drivers
      - Captured at this edge
    * - 0
      - rises (top-plate switches close)
-     - rises after the delay
+     - on about 10 ns later, and the drivers let go of the plates
      - 512, LSB bits low
      - bit 0 of the previous conversion, so ``code`` updates and ``valid`` rises
    * - 1
      - high
-     - high
+     - on
      - 512
      - nothing
    * - 2
      - falls (sampling instant)
-     - falls after the delay
+     - off 1.1 to 1.9 ns later, then ``hold`` falls and the drivers take the plates
      - 512, the MSB trial
      - nothing
    * - 3 to 11
      - low
-     - low
+     - off
      - bit 11 - count under trial
      - bit 12 - count
 
@@ -40,12 +43,12 @@ The order matters at both ends of tracking:
 
 - At count 0 the top-plate switches close before the plates leave the last code, so ``dac_top``
   never floats while the plates jump.
-- At count 2 the top-plate switches open first and fix the sampled charge. The plates follow the
-  input for the few nanoseconds until ``smp`` falls, and then go straight to the MSB trial that
-  is already on the drivers.
+- At count 2 the top-plate switches open first and fix the sampled charge. The plates are cut from
+  the input within about 2 ns, and a change of the input after that reaches no plate.
 - The LSB decision regenerates while the clock is low in count 11, before ``rst`` closes the
   top-plate switches at the next rising edge.
 
-``convert`` prints the least and the greatest delay of ``smp`` behind ``rst`` over every edge of
-its run (``smp_lag_ns``, ``smp_lag_max_ns``), and the project's row ``convert_smp_lag`` holds the
-least to 5 ns at every corner.
+``convert`` prints the longest delay from ``rst`` falling to ``vg`` below a fifth of the supply
+(``cut_lag_max_ns``, row ``convert_cut_lag``, at most 2.5 ns), which is the hold time after the
+sampling instant. ``hold`` applies full-scale steps with 2 ns edges 1 ns and 5 ns after the
+instant, both ways (row ``hold_window``).
