@@ -138,8 +138,8 @@ and six more findings (10 to 15) came out of it.
      - medium
      - Standard-Vt top and ref switches (W = 20 and 8.1 um), 15 pA and 0.007 LSB at ff_hot, and
        the injection ratio set again at three corners.
-     - ``topsw_leak`` at every corner (row ``topsw_leak``, 0.1 LSB). Rows on ``dac_top`` below
-       -0.05 V in ``convert`` and ``track`` (see the open items).
+     - ``topsw_leak`` at every corner (row ``topsw_leak``, 0.1 LSB), and the rows on ``dac_top``
+       below -0.05 V in ``convert`` and ``track`` (not met at ss_cold, listed as open).
    * - 12
      - The plates that go to VSS and the bootstrap's bottom-plate reset raced the fall of
        ``vg``, so ``dac_top`` dipped to -0.195 V at ff_hot, more with a slower ``smp`` edge.
@@ -169,6 +169,7 @@ and six more findings (10 to 15) came out of it.
    * - 15
      - ``track`` and ``boundary`` assembled the array, drivers and switches by hand.
      - low
-     - Every bench instantiates ``sar_analog``, ``stoat_sar`` or one leaf cell and drives its
-       pins.
+     - ``track``, ``boundary`` and ``weights`` instantiate ``sar_analog``, and ``convert``,
+       ``power``, ``hold`` and ``stress`` instantiate ``stoat_sar``, driving their pins. The block
+       benches take one leaf cell, or the comparator or ``vmid`` with its bias mirror.
      - Reading the decks in ``benches/``.
