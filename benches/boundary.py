@@ -1,7 +1,7 @@
 import os
 import sys
 
-from simulate import Corner, run, upper_levels
+from simulate import Corner, deck_head, run
 from measure.boundary import boundary_codes, steps, worst_step_error
 from measure.waveform import MeasureError, column, read_table, value_at
 
@@ -47,15 +47,7 @@ trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" 
 stop = ends[-1] + 10e-9
 
 deck = f"""* stoat_sar capacitor array boundary steps
-.include "{corner.header}"
-.include "{corner.netlist}"
-{upper_levels()}
-
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvref vref 0 {vdd}
-ibias vdda ibias 100n
+{deck_head(corner)}
 
 * CONTROL
 * One tracking phase at mid-scale sets the bootstrap up and ends with the top plate released, as in

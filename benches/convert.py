@@ -1,6 +1,6 @@
 import sys
 
-from simulate import Corner, run, upper_levels
+from simulate import Corner, deck_head, macro_drive, run
 from measure.codes import errors, ideal_code, read_codes
 from measure.timing import lags
 from measure.waveform import MeasureError, column, crossings, read_table
@@ -36,23 +36,9 @@ saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_t
          "v(xdut.smp)", "v(xdut.xana.vg)"]
 
 deck = f"""* stoat_sar conversion of DC levels
-.include "{corner.header}"
-.include "{corner.netlist}"
-{upper_levels()}
+{deck_head(corner)}
 
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvref vref 0 {vdd}
-ibias vdda ibias 100n
-
-* CLOCK, RESET AND INPUT
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vdd})
-rrst rst_source rst_n 50
-vin vin_source 0 pwl({pwl})
-rin vin_source vin 1k
+{macro_drive(vdd, PERIOD, release, pwl)}
 {trim_sources}
 
 xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar

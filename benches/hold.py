@@ -1,6 +1,6 @@
 import sys
 
-from simulate import Corner, run, upper_levels
+from simulate import Corner, deck_head, macro_drive, run
 from measure.codes import errors, ideal_code, read_codes
 from measure.waveform import MeasureError, column, crossings, read_table
 
@@ -33,23 +33,9 @@ code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.rst)"]
 
 deck = f"""* stoat_sar codes with full-scale steps just after sampling
-.include "{corner.header}"
-.include "{corner.netlist}"
-{upper_levels()}
+{deck_head(corner)}
 
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvref vref 0 {vdd}
-ibias vdda ibias 100n
-
-* CLOCK, RESET AND INPUT
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vdd})
-rrst rst_source rst_n 50
-vin vin_source 0 pwl({pwl})
-rin vin_source vin 1k
+{macro_drive(vdd, PERIOD, release, pwl)}
 vtrim3 trim3 0 {vdd}
 
 xdut vin vref vdda vddd 0 ibias clk rst_n trim3 0 0 0 {code_pins} valid stoat_sar

@@ -28,6 +28,30 @@ def upper_levels():
                      for name in ("sar_analog.spice", "stoat_sar.spice"))
 
 
+def deck_head(corner):
+    """Models, cells and upper levels, then the supplies and the bias current of every bench deck."""
+    return f""".include "{corner.header}"
+.include "{corner.netlist}"
+{upper_levels()}
+
+* SUPPLIES AND BIAS
+vvdda vdda 0 {corner.vdd}
+vvddd vddd 0 {corner.vdd}
+vvref vref 0 {corner.vdd}
+ibias vdda ibias 100n"""
+
+
+def macro_drive(vdd, period, release, pwl):
+    """Clock, reset released at `release` and the input through 1 kOhm, for a bench of stoat_sar."""
+    return f"""* CLOCK, RESET AND INPUT
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {period / 2 - 2e-9:.6e} {period:.6e})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {release:.6e} 0 {release + 2e-9:.6e} {vdd})
+rrst rst_source rst_n 50
+vin vin_source 0 pwl({pwl})
+rin vin_source vin 1k"""
+
+
 def run(corner, name, text):
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)

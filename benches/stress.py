@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
-from simulate import ROOT, Corner, run, upper_levels
-from measure.stress import (device_stress, instance_nodes, over_supply, parse_subckt, saved_nodes, split_instance,
-                            worst_stress)
+from simulate import ROOT, Corner, deck_head, macro_drive, run
+from measure.stress import (device_stress, instance_nodes, logical_lines, over_supply, parse_subckt, saved_nodes,
+                            split_instance, worst_stress)
 from measure.waveform import MeasureError, read_table
 
 PERIOD = 1 / 1.2e6
@@ -31,16 +31,6 @@ pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 # DEVICES AND THEIR NODES
 # Nets of sar_analog resolve to the nodes of stoat_sar and then to this deck's own, where vss is ground.
-def joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def ports_of(lines, name):
     for line in lines:
         words = line.split()
@@ -50,8 +40,8 @@ def ports_of(lines, name):
 
 
 try:
-    analog = joined((ROOT / "spice" / "sar_analog.spice").read_text())
-    top = joined((ROOT / "spice" / "stoat_sar.spice").read_text())
+    analog = logical_lines((ROOT / "spice" / "sar_analog.spice").read_text())
+    top = logical_lines((ROOT / "spice" / "stoat_sar.spice").read_text())
     cells = Path(corner.netlist).read_text()
     code_pins = [f"code{bit}" for bit in range(9, -1, -1)]
     deck_nets = ["vin", "vref", "vdda", "vddd", "0", "ibias", "clk", "rst_n", "trim3", "0", "0", "0", *code_pins,
@@ -72,23 +62,9 @@ nodes = saved_nodes(devices)
 saved = [f"v({node})" for node in nodes]
 
 deck = f"""* stoat_sar voltages across the sampling devices
-.include "{corner.header}"
-.include "{corner.netlist}"
-{upper_levels()}
+{deck_head(corner)}
 
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvref vref 0 {vdd}
-ibias vdda ibias 100n
-
-* CLOCK, RESET AND INPUT
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 2e-9:.6e} {vdd})
-rrst rst_source rst_n 50
-vin vin_source 0 pwl({pwl})
-rin vin_source vin 1k
+{macro_drive(vdd, PERIOD, RELEASE, pwl)}
 vtrim3 trim3 0 {vdd}
 
 xdut {" ".join(deck_nets)} stoat_sar

@@ -1,7 +1,7 @@
 import sys
 from dataclasses import dataclass, field
 
-from simulate import Corner, run, upper_levels
+from simulate import Corner, deck_head, run
 from measure import weights
 from measure.waveform import MeasureError, column, read_table, value_at
 
@@ -149,15 +149,7 @@ def deck(corner):
         sources.append(f"xbuf_{name} {name}_in 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_1")
     pins = " ".join(MSB + LSB + TRIM)
     text = f"""* stoat_sar capacitor weights at dac_top
-.include "{corner.header}"
-.include "{corner.netlist}"
-{upper_levels()}
-
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-vvref vref 0 {vdd}
-ibias vdda ibias 100n
+{deck_head(corner)}
 
 * INPUT THROUGH 1 KOHM
 vin vin_in 0 pwl(0 {low:.6f} {step:.6e} {low:.6f} {step + 20e-9:.6e} {high:.6f})

@@ -7,14 +7,20 @@ TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom")}
 GROUND = {"0", "gnd"}
 
 
-def parse_subckt(text, name):
-    """Ports and kit devices (name, kind, nets) of one subcircuit in a netlist."""
+def logical_lines(text):
+    """A netlist's lines with continuations joined and comments and blank lines dropped."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def parse_subckt(text, name):
+    """Ports and kit devices (name, kind, nets) of one subcircuit in a netlist."""
+    lines = logical_lines(text)
     ports, devices, inside = None, [], False
     for line in lines:
         words = line.split()
