@@ -7,22 +7,34 @@ a 1.8 V kit device.
 
 The converter samples on the bottom plates of a split-segmented capacitor DAC. Thirty-one unary
 MSB units and one sample-only unit take the input through bootstrapped switches while the top
-plate and the comparator's reference input are held at a mid-rail node. A bridge capacitor joins
-the top plate to a five-bit binary LSB segment with its dummy unit, and a four-bit trim array on
-the bridge's LSB-side node sets the gain of that segment. The comparator is a weak-inversion
-preamplifier with triode loads, a regenerative latch and an output latch.
+plate and the comparator's reference input are held at a mid-rail node. The sampling instant is
+the opening of the top-plate switches, and `sar_boot` cuts the plates from the input about 1 ns
+later from the same `rst` edge. A bridge capacitor joins the top plate to a five-bit binary LSB
+segment with its dummy unit, and a four-bit trim array on the bridge's LSB-side node sets the gain
+of that segment. The comparator is a weak-inversion preamplifier with triode loads, a regenerative
+latch and an output latch.
 
 ```
-  vin ──► sar_boot ──(vin_s, vg)──► sar_drv x37 ──(plates)──► sar_dac ──► dac_top ──► sar_cmp (inp)
-                      (from sar_ctrl) ──┤                        │                     ▲      │
-                                        │ bm, bl, smp            └── dac_lsb           │      │ cmp
-  trim3..0 ──► sar_trimsw x4 ──► trim plates of sar_dac              ▲                 │      ▼
-                                                                     │              cmp_ref  sar_ctrl
-  ibias ──► sar_bias ──► nb_vmid ──► sar_vmid ──► vmid ──► sar_topsw (rst) ────────────┘   (d_cosim)
-               └──────► nb_cmp ──► sar_cmp                                                   │
-  clk, rst_n ──────────────────────────────────────────────────────────────────────────────► ├──► code9..0
-                                                                                             └──► valid
+           smp, rst
+               │
+  vin ──► sar_boot ──(vin_s, vg, hold)──► sar_drv x37 ──(plates)──► sar_dac ──► dac_top ──► sar_cmp (inp)
+                            (from sar_ctrl) ──┤                        │                     ▲      │
+                                              │ bm, bl                 └── dac_lsb           │      │ cmp
+  trim3..0 ──► sar_trimsw x4 ──► trim plates of sar_dac                    ▲                 │      ▼
+                                                                           │              cmp_ref  sar_ctrl
+  ibias ──► sar_bias ──► nb_vmid ──► sar_vmid ──► vmid ──► sar_topsw (rst) ──────────────────┘   (d_cosim)
+               └──────► nb_cmp ──► sar_cmp                                                         │
+  clk, rst_n ────────────────────────────────────────────────────────────────────────────────────► ├──► code9..0
+                                                                                                   └──► valid
 ```
+
+The DAC array is drawn in Magic from `layout/sar_dac.tcl` (105.2 by 121.0 um, 12,731 square um
+as signoff measures it). Every capacitor is built from 15.3 fF half units, the bridge is one bar with
+the half unit's perimeter-to-area ratio so that the weights track over the cap corners, and every
+thermometer level, LSB bit and trim bit has its centroid at the array's centre. Dummies ring the
+array, and a grounded ring shields the LSB core from the MSB rings.
+
+![DAC array](doc/sar_dac_layout.png)
 
 ## Pins
 
@@ -38,37 +50,52 @@ preamplifier with triode loads, a regenerative latch and an output latch.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-24
-(`signoff run signoff/stoat_sar.toml`, which ended SIGNOFF OPEN), and matches that run's
-`spec/table.md`. All of them are from the schematics with junction areas and estimated wire
-loads. No block is drawn yet, and the model does not exist yet.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-25
+(`signoff run` on both configurations, SIGNOFF PASS for `sar_dac` and SIGNOFF OPEN for
+`stoat_sar`), and matches that run's `spec/table.md`. Every bench that holds the DAC array
+simulates its extraction. The other blocks are schematics with junction areas and estimated wire
+loads. The model does not exist yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| `convert_typ`, `convert_corners`: worst code error of the eight levels | 2 LSB | 0 | 0 | 0 | whole macro, transistors |
-| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold | 0.045 | 0.015 | 0.033 | transistors |
-| `comparator_noise` (estimate from .noise) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic |
-| `power`, analog blocks at 100 kS/s | 5 uW at tt | 1.96 | | | whole macro, transistors |
-| `power_stretch` | 3.5 uW at tt | 1.96 (met) | | | whole macro, transistors |
-| `boundary_untrimmed`, trim code 8 (printed) | none | 0.074 | 0.043 | 0.207 | DAC with drivers, schematic |
-| `convert_top_rails`: `dac_top` past a rail | 0.2 V | 0.086 | 0.109 | 0.195 | whole macro, transistors |
-| `convert_lsb_rails`: `dac_lsb` past a rail | 0.2 V | 0.076 | 0.078 | 0.093 | whole macro, transistors |
-| `convert_hold`: codes at 0 V and VREF with full-scale steps after sampling | 2 LSB | 0 | 0 | 0 | whole macro, transistors |
-| `convert_smp_lag`: least delay of `smp` behind `rst` | at least 5 ns | 7.08 | 11.25 | 5.59 | whole macro, transistors |
-| `sampling_error_corners` | 0.5 LSB | 0.045 | 0.015 | 0.033 | transistors |
-| `track_top_rails`: `dac_top` past a rail at the start of tracking | 0.2 V | 0.054 | 0.127 | 0.170 | transistors |
-| `track_vmid`: `vmid` off VDDA/2 at the sampling instant | 0.05 V | 0.019 | 0.028 | 0.022 | transistors |
+| `convert_typ`: worst code error of the eight levels | 2 LSB | 1 |  |  | whole macro, transistors, drawn array |
+| `convert_corners`: the same at every corner | 2 LSB | 1 | 1 | 1 | whole macro, transistors, drawn array |
+| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.095 |  | transistors, drawn array |
+| `comparator_noise` (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
+| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.00 |  |  | whole macro, transistors, drawn array |
+| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.00 (met) |  |  | whole macro, transistors, drawn array |
+| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.087 | 0.103 | 0.117 | drawn array with drivers, transistors |
+| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0.013 | 0.069 | 0 | whole macro |
+| `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0.013 | 0.056 | 0 | whole macro |
+| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.117 | 0.108 | 0.127 | whole macro |
+| `convert_hold`: codes at 0 V and VREF, full-scale steps 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
+| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.36 | 1.89 | 1.13 | whole macro |
+| `hold_window`: steps with 2 ns edges 1 ns and 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
+| `sampling_error_corners` (LSB) | 0.5 LSB | 0.058 | 0.095 | 0.192 | transistors, drawn array |
+| `track_top_rails` (V) | 0.2 V | 0.012 | 0.067 | 0 | transistors, drawn array |
+| `track_top_below_vss` (V) | 0.05 V | 0.012 | 0.054 | 0 | transistors, drawn array |
+| `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.021 | 0.022 | 0.026 | transistors |
+| `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.00021 | 4.7e-06 | 0.0066 | sar_topsw |
+| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.764 | 0.762 | 0.675 | whole macro |
 
-The rows below the specification's own (from `convert_top_rails` on) are the project's, and
-cover cases found in the design review. Not measured yet, and listed in `signoff/pending`:
-`boundary_step` (trim procedure and drawn array), `model_agreement` and `sndr` (model), the logic
-bench, the reset test and the flow. The controller's OpenSTA power (`logic_power`) waits for the
-flow. The same `power` run gave 0.29 uW from the reference and 0.32 uW in the kit buffers and
-delay cells of the controller interface, both outside the analog figure.
+The rows from `convert_top_rails` on are the project's, and cover the cases of the design review.
+The converter's planted fault (the `dac_top` switch drawn at a tenth of its width) is caught by
+`sampling_error_corners` at every corner.
+Rows with 8 mismatch samples give the worst sample, or the sigma where so marked.
 
-The eight levels at tt, trim code 8, from the same run (`convert`, tt). The first two
-conversions sample 0 V and VREF, and the input steps by full scale 5 ns after each of their
-sampling instants.
+| Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.379 | 0.338 | 0.419 |
+| `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 |
+| `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 |
+
+The array alone (`signoff/sar_dac.toml`, same run) ended SIGNOFF PASS: no DRC error in KLayout
+or Magic, LVS matched, and the extracted coupling from `dac_lsb` to `dac_top` beyond the bridge
+is 0.101 fF at every corner (row `lsb_top_coupling`, 0.3 fF at most). Its planted fault, the
+shield ring left out, is caught on that row.
+
+The eight levels at tt, trim code 8, from the same run (`convert`, tt). The first two conversions
+sample 0 V and VREF, and the input steps by full scale 5 ns after each of their sampling instants.
 
 | Level | Vin (V) | Ideal | Code |
 |---|---|---|---|
@@ -81,20 +108,37 @@ sampling instants.
 | 512 | 0.90088 | 512 | 512 |
 | 544 | 0.95713 | 544 | 544 |
 | 735 | 1.29287 | 735 | 735 |
-| 1015 | 1.78506 | 1015 | 1015 |
+| 1015 | 1.78506 | 1015 | 1016 |
 
-Run time of each bench in that run, one thread each, on 8 cores. The whole `.ci/run` took
-20 minutes, of which the planted fault took 4.
+Not met, and listed in `signoff/pending` with their figures: `device_voltage` (about 2.6 V across
+two devices of `sar_boot` for about 0.5 ns at the cut), and `convert_top_below_vss` and
+`track_top_below_vss` (`dac_top` about 0.055 V below ground at ss_cold, at the cut after a sample
+near VREF). Not built yet: the model (`model_agreement`, `sndr`), the trim procedure
+(`boundary_step`), the logic bench, the reset test and the flow. The same `power` run gave
+0.58 uW from the reference and 0.19 uW in the kit buffers and delay cells of
+the controller interface, both outside the analog figure.
 
-| Bench | tt | ss_cold | ff_hot |
+Run time of each bench in that run, one thread a run, 8 cores. The whole `.ci/run` took
+12.5 minutes of wall time and about 86 core-minutes of simulation, the two planted faults
+included (about 3 core-minutes), so it fits the 120 minutes of a 2-core machine.
+
+| Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
-| `convert` (ten conversions) | 15.3 min | 15.1 min | 16.4 min |
-| `power` (51 periods) | 14.0 min | | |
-| `track` | 4.3 min | 4.5 min | 4.0 min |
-| `boundary` | 2.2 min | 2.2 min | 2.1 min |
-| `cmp_noise` | under 0.1 min | under 0.1 min | under 0.1 min |
+| `boundary` | 3 | 2.0 min | 5.9 |
+| `cmp_noise` | 3 | 0.0 min | 0.0 |
+| `cmp_offset` | 24 | 0.2 min | 3.5 |
+| `convert` | 3 | 7.8 min | 22.3 |
+| `hold` | 3 | 2.2 min | 6.3 |
+| `power` | 1 | 4.2 min | 4.2 |
+| `stress` | 3 | 1.7 min | 4.8 |
+| `topsw_leak` | 3 | 0.0 min | 0.0 |
+| `track` | 3 | 2.5 min | 7.2 |
+| `vmid` | 24 | 0.0 min | 0.2 |
+| `weights` | 24 | 1.4 min | 28.3 |
 
-A whole-macro run takes about three times the 5-minute budget of the plan, which stays open.
+In this run, with every core busy, a whole-macro `convert` run took 6.9 to 7.8 minutes a corner
+on one thread. Alone on a core it took 2.5 to 4.2 minutes (runs while designing), within the
+plan's 5 minutes. Every bench's time-out is about twice its time in a run with every core busy.
 
 ## Building and testing
 
@@ -105,12 +149,21 @@ failed only on the items of `signoff/pending`, which it prints.
 On a fresh machine two commands do all the set-up:
 
 - `make` netlists the schematics with xschem, builds the controller for ngspice with Verilator,
-  converts the eight DC levels at typical on transistors and prints each code beside the ideal one.
+  draws the DAC array with Magic, converts the eight DC levels at typical on transistors and prints
+  each code beside the ideal one.
 - `make test` runs the measurement unit tests and then `signoff run` on every configuration in
-  `signoff/`. `.ci/run` calls it.
+  `signoff/` (`stoat_sar.toml` for the converter, `sar_dac.toml` for the drawn array's DRC, LVS,
+  extraction and coupling). `.ci/run` calls it.
 
-The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim, and
-the SKY130 kit under `$PDK_ROOT`.
+Runs outside CI, whose results are kept in `doc/`:
+
+- `make crossings` runs the block benches at the crossings of the supply, temperature and
+  passive ranges beyond the three corners, and `convert` at fast and hot with a low supply.
+- `make trim-sweep` runs `boundary` at trim codes 0 to 15 at every corner.
+- `make picture` draws `doc/sar_dac_layout.png` with KLayout.
+
+The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim, Magic,
+Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -118,8 +171,10 @@ the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | `cells/` | xschem schematics of the leaf cells (`sar_dac.sch` is written by `sar_dac.py`) |
 | `spice/` | hand-written upper levels, `sar_analog.spice` and `stoat_sar.spice` |
+| `layout/` | the array's Magic script, its picture script and a wiring report |
 | `rtl/` | controller, thermometer decoder and the d_cosim wrapper |
-| `benches/` | ngspice decks and the command benches `convert` and `boundary` |
-| `measure/` | code error, boundary step and power measurements, with tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | design review, design notes |
+| `benches/` | ngspice decks, command benches, and the crossing and trim sweep runners |
+| `measure/` | code error, boundary, power, stress, weight, coupling and trim measurements, tested in `tests/` |
+| `signoff/` | the two configurations, the locked limits and the list of open items |
+| `doc/` | design review, design notes, crossings, trim sweep, the array's picture |
+
