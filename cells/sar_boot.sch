@@ -59,24 +59,30 @@ C {lab_pin.sym} 300 300 0 0 {name=l26 lab=rst_d}
 C {lab_pin.sym} 340 330 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 340 300 0 0 {name=l28 lab=vss}
 T {strong, so rst_e rises only once rst_d is near ground and the top-plate switches have let go} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=M43 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=M43 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l29 lab=vdda}
 C {lab_pin.sym} 620 300 0 0 {name=l30 lab=rst_e}
 C {lab_pin.sym} 660 330 0 0 {name=l31 lab=rst_late}
 C {lab_pin.sym} 660 300 0 0 {name=l32 lab=vdda}
-T {slow rise into M45, so tracking starts some 10 ns after the top-plate switches close} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {slow rise into M45 and M48, so tracking starts some 10 ns after the top-plate switches close} 600 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M44 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 270 0 0 {name=l33 lab=rst_late}
 C {lab_pin.sym} 940 300 0 0 {name=l34 lab=rst_e}
 C {lab_pin.sym} 980 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l36 lab=vss}
-T {quick fall, which ends tracking} 920 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M45 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l37 lab=vss}
+T {quick fall into twice the load, which ends tracking} 920 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 300 0 0 {name=M45 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 1260 300 0 0 {name=l38 lab=rst_late}
-C {lab_pin.sym} 1300 330 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1300 300 0 0 {name=l40 lab=vss}
-T {about 30 fF of gate load for the delay} 1240 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 330 0 0 {name=l39 lab=vdda}
+C {lab_pin.sym} 1300 300 0 0 {name=l40 lab=vdda}
+T {gate load for the delay, with M48. One is inverted at either end of the swing, so the edges of rst_e cannot push rst_late past a rail through M43 and M44} 1240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M48 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l192 lab=rst_late}
+C {lab_pin.sym} 1620 30 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=l194 lab=vss}
+T {same, to ground} 1560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l41 lab=vdda}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=smp}
@@ -91,13 +97,13 @@ C {lab_pin.sym} 1940 300 0 0 {name=l48 lab=vdda}
 T {ends tracking, kept quick} 1880 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 270 0 0 {name=l49 lab=trk_b}
-C {lab_pin.sym} 2220 300 0 0 {name=l50 lab=rst_late}
+C {lab_pin.sym} 2220 300 0 0 {name=l50 lab=smp}
 C {lab_pin.sym} 2260 330 0 0 {name=l51 lab=trk_n}
 C {lab_pin.sym} 2260 300 0 0 {name=l52 lab=vss}
-T {stacked pair} 2200 350 0 0 0.2 0.2 {}
+T {stacked pair, with rst_late next to ground so trk_n is never left floating at ground when rst_late falls} 2200 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 300 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 270 0 0 {name=l53 lab=trk_n}
-C {lab_pin.sym} 2540 300 0 0 {name=l54 lab=smp}
+C {lab_pin.sym} 2540 300 0 0 {name=l54 lab=rst_late}
 C {lab_pin.sym} 2580 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2580 300 0 0 {name=l56 lab=vss}
 T {stacked pair} 2520 350 0 0 0.2 0.2 {}
@@ -217,16 +223,16 @@ C {lab_pin.sym} 660 1200 0 0 {name=l128 lab=cap_bot}
 T {weak, so the kick on pgate outlasts the fall of vg} 600 1250 0 0 0.2 0.2 {}
 
 T {CUT} 0 1340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l129 lab=pgate}
 C {lab_pin.sym} 0 1530 0 0 {name=l130 lab=kick}
-T {about 60 fF, six times pgate, so the kick spans most of vdda} -40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1500 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {about 80 fF, so the kick spans most of vdda with the load of M46 and M47 on pgate} -40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1500 0 0 {name=M22 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1470 0 0 {name=l131 lab=vg}
 C {lab_pin.sym} 300 1500 0 0 {name=l132 lab=pgate}
 C {lab_pin.sym} 340 1530 0 0 {name=l133 lab=cap_bot}
 C {lab_pin.sym} 340 1500 0 0 {name=l134 lab=cap_bot}
-T {takes vg to cap_bot within a few hundred ps, which opens every sampling switch} 280 1550 0 0 0.2 0.2 {}
+T {takes vg to cap_bot within a few hundred ps, which opens every sampling switch. Wide enough that vg keeps up with cap_bot once M18 pulls it down} 280 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1500 0 0 {name=M36 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1470 0 0 {name=l135 lab=cap_top}
 C {lab_pin.sym} 620 1500 0 0 {name=l136 lab=pgate}
@@ -239,6 +245,18 @@ C {lab_pin.sym} 940 1500 0 0 {name=l140 lab=vg}
 C {lab_pin.sym} 980 1530 0 0 {name=l141 lab=pgate}
 C {lab_pin.sym} 980 1500 0 0 {name=l142 lab=cap_top}
 T {takes pgate to cap_top once vg is low, so pgate follows cap_top down} 920 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1500 0 0 {name=M46 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1470 0 0 {name=l183 lab=pgate}
+C {lab_pin.sym} 1260 1500 0 0 {name=l184 lab=vg}
+C {lab_pin.sym} 1300 1530 0 0 {name=l185 lab=pclamp}
+C {lab_pin.sym} 1300 1500 0 0 {name=l186 lab=pgate}
+T {pulls pgate down as soon as vg falls below it, so pgate never stands far above the falling cap_bot. Body on pgate} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=M47 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 0 {name=l187 lab=pclamp}
+C {lab_pin.sym} 1580 1500 0 0 {name=l188 lab=rst_d}
+C {lab_pin.sym} 1620 1530 0 0 {name=l189 lab=vdda}
+C {lab_pin.sym} 1620 1500 0 0 {name=l190 lab=vdda}
+T {open from the rise of rst, well before the kick that starts tracking, so M46 cannot undo it} 1560 1550 0 0 0.2 0.2 {}
 
 T {SENSE VG LOW} 0 1640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

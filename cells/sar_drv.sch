@@ -27,12 +27,12 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=bot}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdda}
 T {HVT, as the off switch leaks onto the plate while it samples at ff_hot. A 16 Cu plate settles well within 400 ns at ss_cold} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=bot}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {minimum, same settling as M2} 600 50 0 0 0.2 0.2 {}
+T {long, so the plates that fall to ground in the first trial move no faster than those that return to vref, and dac_top does not dip below ground after a sample near vref} 600 50 0 0 0.2 0.2 {}
 
 T {ENABLE} 0 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 300 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -63,27 +63,27 @@ C {lab_pin.sym} 340 600 0 0 {name=l28 lab=vdda}
 T {minimum} 280 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M8 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 570 0 0 {name=l29 lab=pg}
-C {lab_pin.sym} 620 600 0 0 {name=l30 lab=b}
+C {lab_pin.sym} 620 600 0 0 {name=l30 lab=drive}
 C {lab_pin.sym} 660 630 0 0 {name=l31 lab=pn}
 C {lab_pin.sym} 660 600 0 0 {name=l32 lab=vss}
-T {long, so M2 turns on after M3 is off} 600 650 0 0 0.2 0.2 {}
+T {long, so M2 turns on after M3 is off. Gated by drive and placed next to pg, so pn is never left floating at ground when drive falls} 600 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=M9 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l33 lab=pn}
-C {lab_pin.sym} 940 600 0 0 {name=l34 lab=drive}
+C {lab_pin.sym} 940 600 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 980 630 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 980 600 0 0 {name=l36 lab=vss}
-T {same} 920 650 0 0 0.2 0.2 {}
+T {same, gated by b next to the rail} 920 650 0 0 0.2 0.2 {}
 
 T {NMOS GATE NOR} 0 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=M10 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l37 lab=vdda}
-C {lab_pin.sym} -20 900 0 0 {name=l38 lab=hold}
+C {lab_pin.sym} -20 900 0 0 {name=l38 lab=b}
 C {lab_pin.sym} 20 930 0 0 {name=l39 lab=nn}
 C {lab_pin.sym} 20 900 0 0 {name=l40 lab=vdda}
-T {long, so M3 turns on after M2 is off} -40 950 0 0 0.2 0.2 {}
+T {long, so M3 turns on after M2 is off. Gated by b next to the rail, so nn is never left floating at vdda when hold rises} -40 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 900 0 0 {name=M11 W=0.42 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 340 870 0 0 {name=l41 lab=nn}
-C {lab_pin.sym} 300 900 0 0 {name=l42 lab=b}
+C {lab_pin.sym} 300 900 0 0 {name=l42 lab=hold}
 C {lab_pin.sym} 340 930 0 0 {name=l43 lab=ng}
 C {lab_pin.sym} 340 900 0 0 {name=l44 lab=vdda}
 T {same} 280 950 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ Conversion timing
 A conversion takes 12 periods of the 1.2 MHz clock, counted 0 to 11 on rising edges. The
 controller changes every output on a rising edge, and ``smp`` is ``rst`` through two kit delay
 cells. ``sar_boot`` sets both ends of tracking from ``rst`` itself: tracking starts once ``smp``
-is high and ``rst_late`` (about 10 ns after the top-plate switches' gate) has risen, and it ends
+is high and ``rst_late`` (about 16 ns after ``rst`` rises) has risen, and it ends
 when a local copy of the top-plate switches' ``rst`` buffer falls, so the plates are cut from the
 input about 1 ns after the sampling instant. The comparator settles a trial while the clock is
 high and regenerates while it is low. Its output latch holds the decision through the next
@@ -20,7 +20,7 @@ rising edge, where the controller captures it.
      - Captured at this edge
    * - 0
      - rises (top-plate switches close)
-     - on about 10 ns later, and the drivers let go of the plates
+     - on about 16 ns later, and the drivers let go of the plates
      - 512, LSB bits low
      - bit 0 of the previous conversion, so ``code`` updates and ``valid`` rises
    * - 1
@@ -30,7 +30,7 @@ rising edge, where the controller captures it.
      - nothing
    * - 2
      - falls (sampling instant)
-     - off 1.1 to 1.9 ns later, then ``hold`` falls and the drivers take the plates
+     - off 1.0 to 1.9 ns later, then ``hold`` falls and the drivers take the plates
      - 512, the MSB trial
      - nothing
    * - 3 to 11

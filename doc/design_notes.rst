@@ -105,11 +105,47 @@ Bootstrap failures met while moving the cut to ``rst``
 - A strong keeper (M23) undid the kick, and ``vg`` reached only 1.39 V at VREF. The kick
   capacitor is 60 fF and the keeper a weak W/L 0.42/0.3.
 - Tracking began while the top-plate switches were still closing, and ``dac_top`` reached 1.86 V
-  at ss_cold. Tracking now waits for ``rst_late``, about 10 ns after the switches' gate.
+  at ss_cold. Tracking now waits for ``rst_late``, about 10 ns after the switches' gate (16 ns
+  after ``rst`` since the change in the next note).
 
-Open: the cut still puts about 2.6 V across M21 and M22 of ``sar_boot`` for about 0.5 ns, because
-the kicked ``pgate`` cannot follow the falling boot capacitor (``stress``, 0.68 to 0.77 V over the
-supply). This is the first attempt at the device-voltage row, and it stays on the pending list.
+Device voltages at the cut
+--------------------------
+
+After a sample near VREF the kicked ``pgate`` stayed near 3 V while M18 took ``cap_bot`` to ground,
+which put 2.56 V across M21 and M22 for about 0.5 ns (``stress`` at tt, 0.764 V over the supply).
+We tried, in order, with ``stress`` at tt:
+
+- M46, a PMOS from ``pgate`` gated by ``vg``, in series with M47 to VDDA, which is open while
+  tracking so the kick that starts tracking is not undone. ``pgate`` now falls with ``vg``. At
+  W = 2 it still stood 0.9 V over the lagging ``vg``, and the figure was 0.346 V.
+- M46 and M47 at W = 4 and M22 at W = 3. No device of the cut was left in the ten worst. The worst
+  was ``rst_late`` at -0.27 V when tracking starts (0.269 V).
+- ``rst_late`` undershot because the fall of ``rst_e`` pulls it down through M43 and M44 while the
+  NMOS load M45 is depleted. M45 as a PMOS to VDDA removed the undershoot, but ``rst_late`` then
+  rose to 1.99 V at the cut.
+- M45 and a second load M48 to ground, both W/L 4/2, with M43 at L = 2 and M44 at W = 2. One load
+  is inverted at either end of the swing. ``rst_late`` now stays between -0.04 and 1.82 V, and
+  tracking starts 16.4 ns after ``rst`` rises instead of 9.0 ns. Every device of ``sar_boot`` was
+  then within 0.09 V of the supply at tt, and the drivers set the figure (0.192 V).
+
+Two stack nodes of ``sar_drv`` floated past a rail when ``drive`` or ``hold`` switched (``pn`` at
+-0.27 V, ``nn`` at 2.01 V). Each stack now has the device gated by ``b`` next to the rail, so the
+node between is never left floating at a rail. The driver keeps its 13 devices. The same order in
+the ``trk_b`` stack of ``sar_boot`` (``rst_late`` next to ground) removed ``trk_n`` at 2.21 V
+across M8 at ff_hot.
+
+With M46 and M47 gated by ``track``, ``convert`` at ff_hot failed (VREF read as 704). When
+tracking starts ``vg`` is low, so M46 is on and its node loads ``pgate``, and the kick took
+``pgate`` only to 0.78 V. M22 then stayed on against M20 and ``vg`` stopped near 0.3 V. M47 is
+now gated by ``rst_d``, open well before the kick, and C1 is about 80 fF. Every code of ``convert``
+is then within 1 LSB at ff_hot and ss_cold, and the cut lag is 0.99 ns at ff_hot and 1.72 ns at
+ss_cold. The sampling error at ss_cold rose from 0.09 to 0.20 LSB.
+
+Open: a plate held at a rail is pushed about 0.19 V past it through the top plate when a large
+group of plates switches, which puts 1.99 V across M2 and M3 of the drivers (0.192 V over the
+supply at tt, 0.233 V at ff_hot). The larger C1 also brought the cut back into the ten worst
+(M18 at 1.996 V at tt, M47 at 0.21 V over the supply at ff_hot). M2 at W = 1.68 and M3 at W/L 0.84/0.15, with the gate stacks at L = 0.6 to slow the
+switching plates, gave 0.203 V and were dropped. The device-voltage row stays on the pending list.
 
 ``dac_top`` below ground after a sample near VREF
 -------------------------------------------------
@@ -120,9 +156,13 @@ to -0.195 V at ff_hot. With the drivers waiting for ``hold`` the dip is set by t
 the top-plate switch is open, the plates, ``vin_s`` and ``dac_top`` float together, and the falling
 ``vg`` pulls them down through the gate capacitance of the 33 sampling switches. ``convert`` and
 ``track`` read 0.054 V below ground at ss_cold on the drawn array. A 35 to 60 fF cancelling
-capacitor from the kick to ``vin_s`` slowed the cut and was dropped. The open switch conducts a few
-nanoamps for a few nanoseconds there, far below 0.1 LSB, but the rows at 0.05 V below ground are
-not met and stay on the pending list.
+capacitor from the kick to ``vin_s`` slowed the cut and was dropped.
+
+The cut lowers the floating plates and ``dac_top`` by about 0.15 V, but that shift is undone once
+the plates are driven. The dip below ground is a race in the first trial: the plates that fall to
+ground outran those that return to VREF, whose weak HVT PMOS must also recover the 0.15 V. M3 of
+``sar_drv`` at L = 0.3 slows the falling plates, and ``dac_top`` now reaches 0.0114 V below ground
+in ``convert`` and 0.0083 V in ``track`` at ss_cold.
 
 Crossings
 ---------

@@ -139,23 +139,25 @@ and six more findings (10 to 15) came out of it.
      - Standard-Vt top and ref switches (W = 20 and 8.1 um), 15 pA and 0.007 LSB at ff_hot, and
        the injection ratio set again at three corners.
      - ``topsw_leak`` at every corner (row ``topsw_leak``, 0.1 LSB), and the rows on ``dac_top``
-       below -0.05 V in ``convert`` and ``track`` (not met at ss_cold, listed as open).
+       below -0.05 V in ``convert`` and ``track``.
    * - 12
      - The plates that go to VSS and the bootstrap's bottom-plate reset raced the fall of
        ``vg``, so ``dac_top`` dipped to -0.195 V at ff_hot, more with a slower ``smp`` edge.
      - medium
      - The drivers take the plates only once ``sar_boot`` senses ``vg`` low (its ``hold``
-       output, shared by the 33 sampling drivers). Wire loads of 10 to 40 fF are placed on
+       output, shared by the 33 sampling drivers), and the drivers' pull-down is slowed so that
+       the plates that fall in the first trial no longer outrun those that rise. Wire loads of 10 to 40 fF are placed on
        ``smp``, ``vg``, ``vin_s``, ``hold``, ``rst`` and the 36 driver bits in ``sar_analog``.
      - Rows ``convert_top_rails``, ``convert_top_below_vss``, ``track_top_rails`` and
-       ``track_top_below_vss`` at every corner. ``dac_top`` still falls below -0.05 V at the
-       cut after a sample near VREF, listed as open.
+       ``track_top_below_vss`` at every corner.
    * - 13
      - ``sar_boot``'s reset pull-down of ``vg`` saw 2.93 V at ff_hot.
      - medium
-     - The reset path was replaced, and the sampling switches' bodies sit on ``vin_s`` in an
-       isolated p-well, so their gate-to-body voltage stays at VDDA. The new cut still puts
-       about 2.6 V across two devices of ``sar_boot`` for about 0.5 ns, listed as open.
+     - The reset path was replaced, the kicked node of the cut now falls with ``vg``, and the
+       sampling switches' bodies sit on ``vin_s`` in an isolated p-well, so their gate-to-body
+       voltage stays at VDDA. A plate held at a rail is still pushed about 0.2 V past it when a
+       large group of plates switches, which puts about 2 V across two devices of each driver,
+       listed as open.
      - ``stress`` at every corner (row ``device_voltage``, the corner's supply plus 0.1 V).
    * - 14
      - ``convert`` took 15 to 16 minutes a corner and ``power`` 14 minutes, against time-outs of
