@@ -24,10 +24,9 @@ xtop top lsb ref vmid rst vdda 0 sar_topsw
 .tran 1n 1u
 
 * LOST CHARGE OVER ONE PERIOD
-* The window starts 100 ns after rst falls, past the switch's own injection. The current is a few pA, so
-* abstol is cut, and gear integration keeps the trapezoidal rule from ringing on the source's current.
-* One LSB of the sampled
-* charge is 32 Cu VREF / 1024.
+* The window starts 100 ns after rst falls, past the switch's own injection. One LSB of the sampled
+* charge is 32 Cu VREF / 1024. The current is a few pA, so abstol is cut, and gear integration keeps
+* the trapezoidal rule from ringing on the source's current.
 .meas tran lost_charge integ i(vtop) from=150n to=983.3n
 .meas tran lost_lsb param='abs(lost_charge)/(32*unit*vdd/1024)'
 .meas tran leak_pa avg par('-i(vtop)*1e12') from=150n to=983.3n
