@@ -107,24 +107,24 @@ xbcmp cmp vss vss vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 * dac_top is read twice: once the dac_top switch's gate is down (2 % of the supply), and again as
 * sar_boot starts its cut (kick rising). In between the plates still follow the input through
 * 1 kOhm as they recover from the switch's injection, and dac_top follows them by 1/k, k = Ctot/Cs.
-* The input that the charge represents is plate - k (dac_top - cmp_ref).
+* The input that the charge represents is plate - k (dac_top - cmp_ref). k belongs to the array, so
+* it is fitted to both steps at once, because the window of one step can be too short to give it.
 .meas tran in_up find v(src) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran plate1_up find v(xana.pm0) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran top1_up find v(xana.dac_top) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran ref1_up find v(xana.cmp_ref) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran plate2_up find v(xana.pm0) when v(xana.xboot.kick)='0.1*vdd' rise=1 td=11.7u
 .meas tran top2_up find v(xana.dac_top) when v(xana.xboot.kick)='0.1*vdd' rise=1 td=11.7u
-.meas tran ratio_up param='(plate2_up-plate1_up)/(top2_up-top1_up)'
-.meas tran held_up param='plate1_up-ratio_up*(top1_up-ref1_up)'
-.meas tran err_up param='abs(in_up-held_up)*1024/vdd'
 .meas tran in_down find v(src) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran plate1_down find v(xana.pm0) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran top1_down find v(xana.dac_top) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran ref1_down find v(xana.cmp_ref) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran plate2_down find v(xana.pm0) when v(xana.xboot.kick)='0.1*vdd' rise=1 td=21.7u
 .meas tran top2_down find v(xana.dac_top) when v(xana.xboot.kick)='0.1*vdd' rise=1 td=21.7u
-.meas tran ratio_down param='(plate2_down-plate1_down)/(top2_down-top1_down)'
-.meas tran held_down param='plate1_down-ratio_down*(top1_down-ref1_down)'
+.meas tran ratio param='((plate2_up-plate1_up)*(top2_up-top1_up)+(plate2_down-plate1_down)*(top2_down-top1_down))/((top2_up-top1_up)*(top2_up-top1_up)+(top2_down-top1_down)*(top2_down-top1_down))'
+.meas tran held_up param='plate1_up-ratio*(top1_up-ref1_up)'
+.meas tran err_up param='abs(in_up-held_up)*1024/vdd'
+.meas tran held_down param='plate1_down-ratio*(top1_down-ref1_down)'
 .meas tran err_down param='abs(in_down-held_down)*1024/vdd'
 .meas tran err_lsb param='max(err_up,err_down)'
 .end

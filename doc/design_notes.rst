@@ -233,3 +233,19 @@ Three effects of the comparator moved the first weights, and ``weights`` now avo
   of ``vmid`` read 0.34 % light. Every unit step crosses ``vmid``.
 - A run that starts with ``smp`` high leaves the bootstrap capacitor uncharged. The bench starts with
   ``smp`` low.
+
+Reading the sampled charge
+--------------------------
+
+``track`` first read the sampled input as plate minus ``dac_top`` plus ``cmp_ref`` 5 ns after the
+sampling instant. Once ``sar_boot`` cut the plates about 1 ns after the instant, the plates were
+still recovering from the top-plate switch's injection when they were cut, and that reading gave
+450 to 560 LSB (plates already driven) and then 1.2 to 1.6 LSB (plates still dipped). The charge on
+the floating ``dac_top`` is now read over the short window between the switch's gate falling and
+the kick of the cut, where ``dac_top`` follows the plates by 1/k with k = Ctot/Cs, and the input is
+plate minus k (``dac_top`` - ``cmp_ref``). Each step first gave its own k, but the down step's
+window became too short after the second attempt at the cut, and its k of 1.22 against 1.13 read
+1.1 LSB at ff_hot. k belongs to the array, so it is now fitted to both steps at once (1.11 to 1.13),
+and the error is 0.05 to 0.30 LSB over the corners. The same reading also showed that the ``cmp_ref``
+switch had to be narrowed from 8.1 to 7.6 um once the array was extracted, because ``dac_top``
+carries more capacitance than the schematic estimate.
