@@ -60,23 +60,23 @@ loads. The model does not exist yet.
 |---|---|---|---|---|---|
 | `convert_typ`: worst code error of the eight levels | 2 LSB | 1 |  |  | whole macro, transistors, drawn array |
 | `convert_corners`: the same at every corner | 2 LSB | 1 | 1 | 1 | whole macro, transistors, drawn array |
-| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.095 |  | transistors, drawn array |
+| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.046 |  | transistors, drawn array |
 | `comparator_noise` (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
-| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.00 |  |  | whole macro, transistors, drawn array |
-| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.00 (met) |  |  | whole macro, transistors, drawn array |
-| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.087 | 0.103 | 0.117 | drawn array with drivers, transistors |
-| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0.013 | 0.069 | 0 | whole macro |
-| `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0.013 | 0.056 | 0 | whole macro |
-| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.117 | 0.108 | 0.127 | whole macro |
+| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.03 |  |  | whole macro, transistors, drawn array |
+| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.03 (met) |  |  | whole macro, transistors, drawn array |
+| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.086 | 0.103 | 0.108 | drawn array with drivers, transistors |
+| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.011 | 0 | whole macro |
+| `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0 | 0.011 | 0 | whole macro |
+| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.11 | 0.106 | 0.116 | whole macro |
 | `convert_hold`: codes at 0 V and VREF, full-scale steps 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.36 | 1.89 | 1.13 | whole macro |
+| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.23 | 1.72 | 0.985 | whole macro |
 | `hold_window`: steps with 2 ns edges 1 ns and 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `sampling_error_corners` (LSB) | 0.5 LSB | 0.058 | 0.095 | 0.192 | transistors, drawn array |
-| `track_top_rails` (V) | 0.2 V | 0.012 | 0.067 | 0 | transistors, drawn array |
-| `track_top_below_vss` (V) | 0.05 V | 0.012 | 0.054 | 0 | transistors, drawn array |
+| `sampling_error_corners` (LSB) | 0.5 LSB | 0.123 | 0.046 | 0.297 | transistors, drawn array |
+| `track_top_rails` (V) | 0.2 V | 0 | 0.0083 | 0 | transistors, drawn array |
+| `track_top_below_vss` (V) | 0.05 V | 0 | 0.0083 | 0 | transistors, drawn array |
 | `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.021 | 0.022 | 0.026 | transistors |
 | `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.00021 | 4.7e-06 | 0.0066 | sar_topsw |
-| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.764 | 0.762 | 0.675 | whole macro |
+| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.196 | 0.195 | 0.233 | whole macro |
 
 The rows from `convert_top_rails` on are the project's, and cover the cases of the design review.
 The converter's planted fault (the `dac_top` switch drawn at a tenth of its width) is caught by
@@ -85,7 +85,7 @@ Rows with 8 mismatch samples give the worst sample, or the sigma where so marked
 
 | Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.379 | 0.338 | 0.419 |
+| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.344 | 0.321 | 0.377 |
 | `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 |
 | `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 |
 
@@ -110,35 +110,34 @@ sample 0 V and VREF, and the input steps by full scale 5 ns after each of their 
 | 735 | 1.29287 | 735 | 735 |
 | 1015 | 1.78506 | 1015 | 1016 |
 
-Not met, and listed in `signoff/pending` with their figures: `device_voltage` (about 2.6 V across
-two devices of `sar_boot` for about 0.5 ns at the cut), and `convert_top_below_vss` and
-`track_top_below_vss` (`dac_top` about 0.055 V below ground at ss_cold, at the cut after a sample
-near VREF). Not built yet: the model (`model_agreement`, `sndr`), the trim procedure
-(`boundary_step`), the logic bench, the reset test and the flow. The same `power` run gave
+Not met, and listed in `signoff/pending` with its figures: `device_voltage` (a plate held at a
+rail is pushed about 0.2 V past it when a large group of plates switches, so two devices of each
+driver see about 2 V for a moment). Not built yet: the model (`model_agreement`, `sndr`), the trim
+procedure (`boundary_step`), the logic bench, the reset test and the flow. The same `power` run gave
 0.58 uW from the reference and 0.19 uW in the kit buffers and delay cells of
 the controller interface, both outside the analog figure.
 
 Run time of each bench in that run, one thread a run, 8 cores. The whole `.ci/run` took
-12.5 minutes of wall time and about 86 core-minutes of simulation, the two planted faults
-included (about 3 core-minutes), so it fits the 120 minutes of a 2-core machine.
+11.7 minutes of wall time and about 75 core-minutes of simulation, the two planted
+faults included (about 4 core-minutes), so it fits the 120 minutes of a 2-core machine.
 
 | Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
-| `boundary` | 3 | 2.0 min | 5.9 |
+| `boundary` | 3 | 1.5 min | 4.6 |
 | `cmp_noise` | 3 | 0.0 min | 0.0 |
-| `cmp_offset` | 24 | 0.2 min | 3.5 |
-| `convert` | 3 | 7.8 min | 22.3 |
-| `hold` | 3 | 2.2 min | 6.3 |
-| `power` | 1 | 4.2 min | 4.2 |
-| `stress` | 3 | 1.7 min | 4.8 |
+| `cmp_offset` | 24 | 0.2 min | 3.8 |
+| `convert` | 3 | 6.4 min | 17.8 |
+| `hold` | 3 | 2.6 min | 7.3 |
+| `power` | 1 | 3.2 min | 3.2 |
+| `stress` | 3 | 1.9 min | 5.2 |
 | `topsw_leak` | 3 | 0.0 min | 0.0 |
-| `track` | 3 | 2.5 min | 7.2 |
+| `track` | 3 | 1.9 min | 5.3 |
 | `vmid` | 24 | 0.0 min | 0.2 |
-| `weights` | 24 | 1.4 min | 28.3 |
+| `weights` | 24 | 1.1 min | 23.4 |
 
-In this run, with every core busy, a whole-macro `convert` run took 6.9 to 7.8 minutes a corner
-on one thread. Alone on a core it took 2.5 to 4.2 minutes (runs while designing), within the
-plan's 5 minutes. Every bench's time-out is about twice its time in a run with every core busy.
+In this run, with every core busy, a whole-macro `convert` run took 5.4 to 6.4 minutes a
+corner on one thread. Alone on a core it took 2.5 to 4.5 minutes (runs while designing), within
+the plan's 5 minutes. Every bench's time-out is about twice its time in a run with every core busy.
 
 ## Building and testing
 
