@@ -94,6 +94,22 @@ or Magic, LVS matched, and the extracted coupling from `dac_lsb` to `dac_top` be
 is 0.101 fF at every corner (row `lsb_top_coupling`, 0.3 fF at most). Its planted fault, the
 shield ring left out, is caught on that row.
 
+The same benches with the array's schematic in place of its extraction (`signoff sim
+signoff/stoat_sar.toml convert track boundary --schematic --corner tt,ss_cold,ff_hot`, run on the
+same commit outside CI), extracted / schematic. The schematic lacks the drawn wiring, and the
+bridge is sized for the extraction.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `convert_corners` (LSB) | 1 / 1 | 1 / 0 | 1 / 1 |
+| `sampling_error_corners` (LSB) | 0.123 / 0.195 | 0.046 / 0.013 | 0.297 / 0.258 |
+| `boundary_untrimmed` (LSB) | 0.086 / 0.035 | 0.103 / 0.085 | 0.108 / 0.051 |
+| `convert_top_below_vss` (V) | 0 / 0 | 0.011 / 0.086 | 0 / 0 |
+| `track_top_below_vss` (V) | 0 / 0.0007 | 0.0083 / 0.087 | 0 / 0.011 |
+
+The schematic array misses the rows on `dac_top` below ground at ss_cold, because without the
+drawn wiring on `dac_top` the first trial swings further.
+
 The eight levels at tt, trim code 8, from the same run (`convert`, tt). The first two conversions
 sample 0 V and VREF, and the input steps by full scale 5 ns after each of their sampling instants.
 
