@@ -4,7 +4,8 @@ Crossings
 Beyond the three sign-off corners, every block's short benches were run once at the crossings
 that the specification's ranges allow, with the drawn array extracted and the other blocks as
 schematics. The command was ``make crossings`` (``benches/crossings.py`` over
-``benches/crossings.toml``), run on 2026-12-25 on this tree. It writes the same table, with
+``benches/crossings.toml``), run on 2026-12-25 on the tree of the commit that adds this table, with
+the cells as they stand after the second attempt at the device voltages. It writes the same table, with
 signoff's own verdict words, to ``build/crossings/table.md``.
 
 .. list-table:: Crossings
@@ -56,11 +57,11 @@ the sigma for the comparator offset).
      - ff_rc_high
    * - ``sampling_error``
      - LSB (at most 0.5)
-     - 0.0953
-     - 0.298
-     - 0.0887
-     - 0.279
-     - 0.215
+     - 0.0462
+     - 0.403
+     - 0.0446
+     - 0.35
+     - 0.178
    * - ``comparator_noise``
      - mV rms (at most 0.6)
      - 0.147
@@ -71,31 +72,31 @@ the sigma for the comparator offset).
    * - ``boundary_untrimmed``
      - LSB (no limit)
      - 0.103
-     - 0.109
-     - 0.099
+     - 0.108
+     - 0.0991
      - 0.198
-     - 0.0627
+     - 0.0782
    * - ``sampling_error_corners``
      - LSB (at most 0.5)
-     - 0.0953
-     - 0.298
-     - 0.0887
-     - 0.279
-     - 0.215
+     - 0.0462
+     - 0.403
+     - 0.0446
+     - 0.35
+     - 0.178
    * - ``track_top_rails``
      - V (at most 0.2)
-     - 0.0672
+     - 0.0083
      - 0
      - 0
-     - 0.0163
-     - 0.0214
+     - 0
+     - 0
    * - ``track_top_below_vss``
      - V (at most 0.05)
-     - 0.0545 (missed)
+     - 0.0083
      - 0
      - 0
-     - 0.0163
-     - 0.0214
+     - 0
+     - 0
    * - ``topsw_leak``
      - LSB (at most 0.1)
      - 4.65e-06
@@ -133,11 +134,11 @@ the sigma for the comparator offset).
      - 0
    * - ``device_voltage``
      - V (at most 0.1)
-     - 0.762 (missed)
-     - 0.624 (missed)
-     - 0.711 (missed)
-     - 0.676 (missed)
-     - 0.753 (missed)
+     - 0.195 (missed)
+     - 0.18 (missed)
+     - 0.179 (missed)
+     - 0.173 (missed)
+     - 0.233 (missed)
    * - ``convert_typ``
      - LSB (at most 2)
      - not run
@@ -162,7 +163,7 @@ the sigma for the comparator offset).
    * - ``convert_lsb_rails``
      - V (at most 0.2)
      - not run
-     - 0.103
+     - 0.0945
      - not run
      - not run
      - not run
@@ -176,7 +177,7 @@ the sigma for the comparator offset).
    * - ``convert_cut_lag``
      - ns (at most 2.5)
      - not run
-     - 1.43
+     - 1.25
      - not run
      - not run
      - not run
@@ -188,8 +189,12 @@ the sigma for the comparator offset).
      - not run
      - not run
 
-Every row that holds at the three corners also holds at the crossings. The two rows that miss are
-the ones that miss at the corners too, and they are on the pending list: ``device_voltage`` (0.62
-to 0.76 V over the supply at every crossing) and ``track_top_below_vss`` at ss_cold. No block
+Every row that holds at the three corners also holds at the crossings. The one row that misses is
+the one that misses at the corners too and is on the pending list: ``device_voltage``, 0.173 to
+0.233 V over the supply at every crossing, set by the cut of ``sar_boot`` and by the plates that a
+switching group pushes past a rail (see the design notes). ``track_top_below_vss`` at ss_cold, which
+missed in the run before the plate drivers took the plates only once ``vg`` is low, now reads
+0.0083 V. The highest sampling error, 0.403 LSB at ff_lowv_hot, is within its 0.5 LSB. No block
 stopped working at a crossing, so no crossing was added as a row. ``weights`` and ``power`` were
-not run at the crossings.
+not run at the crossings, and ``boundary_step`` and ``model_agreement`` gave no value there, as at
+the corners, because the trim procedure and the model are not built yet.

@@ -141,11 +141,63 @@ now gated by ``rst_d``, open well before the kick, and C1 is about 80 fF. Every 
 is then within 1 LSB at ff_hot and ss_cold, and the cut lag is 0.99 ns at ff_hot and 1.72 ns at
 ss_cold. The sampling error at ss_cold rose from 0.09 to 0.20 LSB.
 
-Open: a plate held at a rail is pushed about 0.19 V past it through the top plate when a large
-group of plates switches, which puts 1.99 V across M2 and M3 of the drivers (0.192 V over the
-supply at tt, 0.233 V at ff_hot). The larger C1 also brought the cut back into the ten worst
-(M18 at 1.996 V at tt, M47 at 0.21 V over the supply at ff_hot). M2 at W = 1.68 and M3 at W/L 0.84/0.15, with the gate stacks at L = 0.6 to slow the
-switching plates, gave 0.203 V and were dropped. The device-voltage row stays on the pending list.
+After the second attempt a plate held at a rail is pushed about 0.19 V past it through the top
+plate when a large group of plates switches, which puts 1.99 V across M2 and M3 of the drivers
+(0.192 V over the supply at tt, 0.233 V at ff_hot). The larger C1 also brought the cut back into the
+ten worst (M18 at 1.996 V at tt, M47 at 0.21 V over the supply at ff_hot). M2 at W = 1.68 and M3 at
+W/L 0.84/0.15, with the gate stacks at L = 0.6 to slow the switching plates, gave 0.203 V and were
+dropped.
+
+Third attempt
+~~~~~~~~~~~~~
+
+Each variant ran in a copy of ``stress`` cut to one conversion, with the input at VREF until 1 ns
+after the sampling instant, so that the cut and the second trial (the worst events of the full
+bench) fall in 2.7 us. That copy read 0.194 V over the supply at tt for the landed cells, against
+0.196 V from the full bench. It ran outside CI, at tt unless a corner is named. Each run was also
+checked for ``vg`` while tracking an input at VREF (3.49 V at tt and 3.75 V at ff_hot as landed).
+
+The drivers. When eight plates fall together, the plates held at ground sink a share of their
+current, about the fraction of the array that switches (0.2) times the falling current. The held
+plate's M3 is in its linear region at full gate drive and the falling plate's in saturation, so the
+push past the rail is about that fraction times half the gate overdrive, whatever the size of M3. A
+gate that rises more slowly than the plate falls lowers the falling current and leaves the held
+plate at full drive. A bench of 31 drivers on 30 fF units showed it (0.119 V below ground as
+landed, 0.021 V with M3 at W = 1.5 and the two devices of its gate's pull-up at L = 2).
+
+- A long M9 (L = 2 to 8) or M10 (L = 1 to 4), both gated by ``b``, slowed the gates, but the edges of
+  ``b`` pushed the stack nodes past the rails through the long gates (``pn`` at 3.3 V with L = 2,
+  ``nn`` at 2.0 V with L = 1).
+- A long M8, gated by the steady ``drive``, or a long series device with its gate on a rail, put
+  ``pg`` 0.5 to 0.8 V above VDDA when ``pn`` fell: the channel charge of the long device outweighs
+  the small gate node.
+- Wider output devices with the same predrivers slow their own gates. M3 at W/L 6/0.3 and M2 at
+  W/L 12/0.15 took the drivers out of the ten worst (at most 1.879 V at tt), and M3 at 3/0.3 with
+  M2 at 6/0.15 gave 1.926 V. These have about 14 and 7 times the gate area of M2 and M3 as landed,
+  charged on every switching.
+
+The cut. Before M18 closes, the kick of ``pgate`` lifts ``cap_top`` and ``cap_bot`` together by
+about 0.2 V (``cap_bot`` at 1.996 V for an input at 1.8 V). Once ``vg`` is low, ``pgate`` empties
+through M46 and M47 and lifts ``pclamp`` to 1.99 V, so M47 sees that from its grounded gate. While
+tracking, ``pclamp`` floats at about 1.6 V against a ``vg`` of 3.49 V (M46 at 1.97 V).
+
+- A 100 fF MIM capacitor from ``cap_bot`` to ground took M18 out of the ten worst and M21 and M22
+  down to 1.906 V. M46 and M47 at W = 6, and M34 and M35 swapped so that the node between them no
+  longer floats below ground after the cut, took M47 to 1.933 V and M34 to below 1.88 V.
+- With those, M47 at W = 8 and a keeper on ``pclamp`` (PMOS W/L 0.42/2 with its gate on ground, or an
+  NMOS gated by ``vg`` with its body on VDDA), and the wider drivers, the short bench read 0.099 to
+  0.100 V over the supply at tt and 0.089 V at ss_cold, which meets the row. At ff_hot the same cells read
+  0.104 to 0.105 V, but ``vg`` tracked at only 1.67 V: the bootstrap was lost.
+- At ff_hot, M46 and M47 at W = 6, or the NMOS keeper alone, lose the bootstrap in the same way:
+  the extra load on ``pgate``, or the pull of the keeper, through M46 weakens the kick that starts tracking. The 100 fF on
+  ``cap_bot``, M47 at W = 8, the swapped M34 and M35 and the wider drivers alone each keep it.
+
+No variant both met the row at every corner and kept the bootstrap at ff_hot, so none was landed.
+The cells stay as after the second attempt and the row stays on the pending list with 0.196 V at tt
+and 0.233 V at ff_hot. A fix needs a kick at the start of tracking with margin at ff_hot, for
+example a kick capacitor of its own for each edge, before ``pclamp`` can be held. The small kick
+margin at ff_hot is itself a risk for the trim procedure and the model, which will run ``convert``
+there.
 
 ``dac_top`` below ground after a sample near VREF
 -------------------------------------------------

@@ -157,7 +157,8 @@ and six more findings (10 to 15) came out of it.
        sampling switches' bodies sit on ``vin_s`` in an isolated p-well, so their gate-to-body
        voltage stays at VDDA. A plate held at a rail is still pushed about 0.2 V past it when a
        large group of plates switches, which puts about 2 V across two devices of each driver,
-       listed as open.
+       and the kick of the cut lifts ``cap_bot`` and ``pclamp`` about 0.2 V past VDDA. Open after
+       three attempts (0.196 V over the supply at tt, 0.233 V at ff_hot), on the pending list.
      - ``stress`` at every corner (row ``device_voltage``, the corner's supply plus 0.1 V).
    * - 14
      - ``convert`` took 15 to 16 minutes a corner and ``power`` 14 minutes, against time-outs of

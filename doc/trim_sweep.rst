@@ -17,70 +17,70 @@ same.
      - ff_hot
    * - 0
      - 1.698
-     - 1.723
+     - 1.720
      - 1.643
    * - 1
      - 1.513
-     - 1.524
+     - 1.521
      - 1.476
    * - 2
      - 1.269
-     - 1.290
+     - 1.286
      - 1.232
    * - 3
      - 1.086
-     - 1.096
+     - 1.091
      - 1.067
    * - 4
      - 0.800
-     - 0.830
-     - 0.772
+     - 0.823
+     - 0.771
    * - 5
      - 0.628
      - 0.640
-     - 0.618
+     - 0.617
    * - 6
      - 0.377
-     - 0.416
-     - 0.364
+     - 0.405
+     - 0.363
    * - 7
      - 0.208
-     - 0.240
+     - 0.227
      - 0.212
    * - 8
-     - 0.087
+     - 0.086
      - 0.103
-     - 0.117
+     - 0.108
    * - 9
      - 0.261
      - 0.292
-     - 0.244
+     - 0.251
    * - 10
      - 0.486
      - 0.518
-     - 0.473
+     - 0.479
    * - 11
      - 0.680
      - 0.729
-     - 0.655
+     - 0.659
    * - 12
      - 0.870
-     - 0.921
-     - 0.843
+     - 0.919
+     - 0.847
    * - 13
      - 1.053
-     - 1.122
-     - 1.012
+     - 1.121
+     - 1.015
    * - 14
      - 1.287
-     - 1.353
-     - 1.252
+     - 1.352
+     - 1.255
    * - 15
      - 1.468
-     - 1.554
-     - 1.419
+     - 1.552
+     - 1.421
 
-Code 8 brings every step nearest to 1 LSB at all three corners (0.087, 0.103 and 0.117 LSB), so the
+Code 8 brings every step nearest to 1 LSB at all three corners (0.086, 0.103 and 0.108 LSB), so the
 best code lies in the middle of the range, and every step moves monotonically with the code, by
-about 0.23 LSB a code. Ct and the bridge stay as drawn. Code 8 is also what ``convert`` uses until
+about 0.2 LSB a code. Ct and the bridge stay as drawn. Code 8 is also what ``convert`` uses until
 the trim procedure exists.

@@ -128,7 +128,8 @@ sample 0 V and VREF, and the input steps by full scale 5 ns after each of their 
 
 Not met, and listed in `signoff/pending` with its figures: `device_voltage` (a plate held at a
 rail is pushed about 0.2 V past it when a large group of plates switches, so two devices of each
-driver see about 2 V for a moment). Not built yet: the model (`model_agreement`, `sndr`), the trim
+driver see about 2 V for a moment, and the kick of the cut lifts two nodes of `sar_boot` about
+0.2 V past VDDA; three attempts are recorded in the design notes). Not built yet: the model (`model_agreement`, `sndr`), the trim
 procedure (`boundary_step`), the logic bench, the reset test and the flow. The same `power` run gave
 0.58 uW from the reference and 0.19 uW in the kit buffers and delay cells of
 the controller interface, both outside the analog figure.
