@@ -1,6 +1,6 @@
 import sys
 
-from simulate import Corner, deck_head, macro_drive, run
+from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from measure.codes import errors, ideal_code, read_codes
 from measure.timing import lags
 from measure.waveform import MeasureError, column, crossings, read_table
@@ -43,17 +43,7 @@ deck = f"""* stoat_sar conversion of DC levels
 
 xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar
 
-.save {" ".join(saved)}
-.options klu reltol=1e-3
-.tran 1n {stop:.6e} 0 50n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata convert.txt {" ".join(saved)}
-.endc
-.end
-"""
+{macro_transient("convert", saved, stop)}"""
 run(corner, "convert", deck)
 
 try:

@@ -52,6 +52,23 @@ vin vin_source 0 pwl({pwl})
 rin vin_source vin 1k"""
 
 
+def macro_transient(name, saved, stop):
+    """The whole-macro transient: KLU at reltol 1e-3 (checked against 1e-4 once, see the design notes),
+    a 50 ns step limit, and the saved nodes written to NAME.txt."""
+    nodes = " ".join(saved)
+    return f""".save {nodes}
+.options klu reltol=1e-3
+.tran 1n {stop:.6e} 0 50n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {nodes}
+.endc
+.end
+"""
+
+
 def run(corner, name, text):
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from simulate import ROOT, Corner, deck_head, macro_drive, run
+from simulate import ROOT, Corner, deck_head, macro_drive, macro_transient, run
 from measure.stress import (device_stress, instance_nodes, logical_lines, over_supply, parse_subckt, saved_nodes,
                             split_instance, worst_stress)
 from measure.waveform import MeasureError, read_table
@@ -69,17 +69,7 @@ vtrim3 trim3 0 {vdd}
 
 xdut {" ".join(deck_nets)} stoat_sar
 
-.options klu reltol=1e-3
-.tran 1n {stop:.6e} 0 50n
-.control
-save {" ".join(saved)}
-run
-set wr_singlescale
-set wr_vecnames
-wrdata stress.txt {" ".join(saved)}
-.endc
-.end
-"""
+{macro_transient("stress", saved, stop)}"""
 run(corner, "stress", deck)
 
 try:
