@@ -155,6 +155,8 @@ faults included (about 4 core-minutes), so it fits the 120 minutes of a 2-core m
 In this run, with every core busy, a whole-macro `convert` run took 5.4 to 6.4 minutes a
 corner on one thread. Alone on a core it took 2.5 to 4.5 minutes (runs while designing), within
 the plan's 5 minutes. Every bench's time-out is about twice its time in a run with every core busy.
+A later clean-clone run, after the whole-macro benches came to share one transient, gave the same
+figures in 7.9 minutes of wall time on the same machine with nothing else running.
 
 ## Building and testing
 
