@@ -146,8 +146,9 @@ and six more findings (10 to 15) came out of it.
      - medium
      - The drivers take the plates only once ``sar_boot`` senses ``vg`` low (its ``hold``
        output, shared by the 33 sampling drivers), and the drivers' pull-down is slowed so that
-       the plates that fall in the first trial no longer outrun those that rise. Wire loads of 10 to 40 fF are placed on
-       ``smp``, ``vg``, ``vin_s``, ``hold``, ``rst`` and the 36 driver bits in ``sar_analog``.
+       the plates that fall in the first trial no longer outrun those that rise. Wire loads of
+       10 to 40 fF are placed on ``smp``, ``vg``, ``vin_s``, ``hold``, ``rst`` and the 36 driver
+       bits in ``sar_analog``.
      - Rows ``convert_top_rails``, ``convert_top_below_vss``, ``track_top_rails`` and
        ``track_top_below_vss`` at every corner.
    * - 13
