@@ -16,7 +16,7 @@ all: build
 	@sed -n '/^Trim code/,/^max_err_lsb/p' build/run/make/spec/convert/tt/command.log
 	@grep -q '^max_err_lsb' build/run/make/spec/convert/tt/command.log
 
-build: netlist cosim layout
+build: netlist cosim model layout
 
 netlist: $(NETLISTS)
 
@@ -56,8 +56,9 @@ test: build unit
 clean:
 	rm -rf build
 
-# controller build rules
+# controller and model build rules
 include rtl/rtl.mk
+include model/model.mk
 
 # RUNS OUTSIDE CI
 # Each writes its table to build/, which doc/ quotes with the date and the command.

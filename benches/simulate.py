@@ -17,6 +17,8 @@ class Corner:
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)  # empty on nominal devices
             self.name = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as missing:
             sys.exit(f"{missing} is not set: run this bench through signoff")

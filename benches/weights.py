@@ -9,6 +9,7 @@ NOMINAL_TRIM = 8
 SMP_LAG = 10e-9
 SETTLE = 400e-9
 SLOT = 200e-9
+SHORT_SLOT = 100e-9  # trim changes, which move no plate
 TRACK = 1.5e-6
 PRECHARGE = 300e-9
 RELEASE = PRECHARGE + SMP_LAG + TRACK  # first sampling instant
@@ -30,6 +31,7 @@ class Event:
     index: int
     changes: dict
     trim: int  # trim code once the event is done
+    slot: float = SLOT
     time: float = 0.0
 
 
@@ -47,7 +49,8 @@ class Plan:
 
 
 def events():
-    """Every plate stepped once, each step taking dac_top across the same level."""
+    """Every MSB plate stepped once, each step taking dac_top across the same level, the LSB plates one by one,
+    and the whole LSB segment at every trim code."""
     found = []
 
     # MSB UNITS AT TRIM 8
@@ -60,24 +63,20 @@ def events():
     found.append(Event("unit", 30, {"bm30": 1}, 8))
     found.append(Event("unit", REFERENCE_UNIT, {f"bm{REFERENCE_UNIT}": 0}, 8))
 
-    # LSB BITS AT TRIM 8, THEN TRIM BITS 0 TO 2
-    # dac_lsb stays high while the trim plates are switched in, so each move weighs its plate.
+    # LSB BITS AT TRIM 8
     found += [Event("bit", bit, {f"bl{bit}": 1}, 8) for bit in range(5)]
-    code = 8
-    for bit in range(3):
-        code |= 1 << bit
-        found.append(Event("trim", bit, {f"trim{bit}": 1}, code))
+    found.append(Event("segment", 8, {name: 0 for name in LSB}, 8))
 
-    # LSB BITS AT TRIM 15
-    found += [Event("bit", bit, {f"bl{bit}": 0}, 15) for bit in range(4, -1, -1)]
-    found.append(Event("unit", REFERENCE_UNIT, {f"bm{REFERENCE_UNIT}": 1}, 15))
-
-    # LSB BITS AT TRIM 0, THEN TRIM BIT 3
-    # The trim bits go out together with dac_lsb near VSS, so that move weighs nothing and is not used.
-    found.append(Event("none", 0, {name: 0 for name in TRIM}, 0))
-    found.append(Event("unit", REFERENCE_UNIT, {f"bm{REFERENCE_UNIT}": 0}, 0))
-    found += [Event("bit", bit, {f"bl{bit}": 1}, 0) for bit in range(5)]
-    found.append(Event("trim", 3, {"trim3": 1}, 8))
+    # LSB SEGMENT AT EVERY TRIM CODE
+    # Each trim code is set with the LSB plates low, so that dac_lsb is near VSS and the trim plates move no
+    # charge, and the whole segment then steps up and down. The trim tracks couple to each other, so the
+    # segment is weighed at every code rather than built from trim weights.
+    for code in range(16):
+        found.append(Event("none", 0, {f"trim{bit}": code >> bit & 1 for bit in range(4)}, code, SHORT_SLOT))
+        found.append(Event("segment", code, {name: 1 for name in LSB}, code))
+        found.append(Event("segment", code, {name: 0 for name in LSB}, code))
+    found.append(Event("none", 0, {f"trim{bit}": NOMINAL_TRIM >> bit & 1 for bit in range(4)}, NOMINAL_TRIM,
+                       SHORT_SLOT))
     return found
 
 
@@ -85,10 +84,11 @@ def plan(vdd):
     schedule = Plan(vdd, (vdd * START_VIN / 1024, vdd * (START_VIN + 32 * GAIN_UNITS) / 1024))
     schedule.events = events()
     start = RELEASE + SETTLE
-    for index, event in enumerate(schedule.events):
-        event.time = start + index * SLOT
+    last = start
+    for event in schedule.events:
+        event.time = last
+        last += event.slot
     schedule.first_read = start - READ_AHEAD
-    last = start + len(schedule.events) * SLOT
     schedule.track_start = last + 100e-9
     schedule.release_two = schedule.track_start + TRACK
     schedule.second_read = schedule.release_two + SETTLE
@@ -184,9 +184,9 @@ wrdata weights.txt v(xdut.dac_top) v(xdut.cmp_ref) v(xdut.dac_lsb)
 class Weights:
     gain: float
     units: list  # LSB, trim 8
-    bits: dict  # trim code -> LSB weights of bits 0 to 4
-    trims: list  # LSB, trim bits 0 to 3
-    bridge_ratio: float
+    bits: list  # LSB, trim 8
+    segments: list  # the whole LSB segment in LSB at trim codes 0 to 15
+    bridge_ratio: float  # at trim 8
 
 
 def extract(table, schedule):
@@ -198,24 +198,31 @@ def extract(table, schedule):
     def at(values, when):
         return value_at(time, values, when)
 
-    reads = [event.time - READ_AHEAD for event in schedule.events] + [schedule.events[-1].time + SLOT - READ_AHEAD]
+    reads = [event.time - READ_AHEAD for event in schedule.events]
+    reads.append(schedule.events[-1].time + schedule.events[-1].slot - READ_AHEAD)
     steps = [at(top, after) - at(top, before) for before, after in zip(reads, reads[1:])]
+    lsb_steps = [at(lsb, after) - at(lsb, before) for before, after in zip(reads, reads[1:])]
 
-    units, reference, bits, trims, ratios = [None] * 31, {}, {}, [None] * 4, []
-    for event, delta, before, after in zip(schedule.events, steps, reads, reads[1:]):
+    # An LSB bit moves dac_top by little more than a millivolt, near the solver's tolerance, so each bit is
+    # weighed by its far larger dac_lsb step and the coupling that the segment steps give.
+    segment_events = [index for index, event in enumerate(schedule.events) if event.kind == "segment"]
+    coupling = weights.bridge_coupling([abs(steps[index]) for index in segment_events],
+                                       [abs(lsb_steps[index]) for index in segment_events])
+
+    units, bits, segments, ratios = [None] * 31, [None] * 5, {}, []
+    for event, delta, lsb_delta in zip(schedule.events, steps, lsb_steps):
         sign = 1 if any(event.changes.values()) else -1
-        if event.kind in ("unit", "bit") and sign * delta <= 0:
+        if event.kind in ("unit", "bit", "segment") and sign * delta <= 0:
             raise MeasureError(f"{event.kind} {event.index} moves dac_top by {delta * 1e3:.4f} mV, against its step")
-        if event.kind == "unit":
-            if event.trim == NOMINAL_TRIM and units[event.index] is None:
-                units[event.index] = sign * delta
-                ratios.append((at(lsb, after) - at(lsb, before)) / delta)
-            if event.index == REFERENCE_UNIT:
-                reference.setdefault(event.trim, []).append(sign * delta)
+        if event.kind == "unit" and units[event.index] is None:
+            units[event.index] = sign * delta
+            ratios.append(lsb_delta / delta)
         elif event.kind == "bit":
-            bits.setdefault(event.trim, [None] * 5)[event.index] = sign * delta
-        elif event.kind == "trim":
-            trims[event.index] = weights.trim_weight(delta, at(lsb, before), vref)
+            bits[event.index] = coupling * lsb_delta
+        elif event.kind == "segment":
+            segments.setdefault(event.index, []).append(sign * delta)
+    if sorted(segments) != list(range(16)):
+        raise MeasureError("the LSB segment is not weighed at every trim code")
 
     # cmp_ref equals vmid until the sampling instant
     first = at(top, schedule.first_read) - at(ref, RELEASE - READ_AHEAD)
@@ -223,35 +230,31 @@ def extract(table, schedule):
     added = units[START_CODE // 32:START_CODE // 32 + GAIN_UNITS]
     gain = weights.sampling_gain(first, second, *schedule.vin, added=sum(added))
 
-    # An LSB in volts scales with the MSB unit weight, which the trim code changes slightly.
-    mean = {code: sum(values) / len(values) for code, values in reference.items()}
-    scale = {code: mean[code] / mean[NOMINAL_TRIM] for code in mean}
-    return Weights(gain=gain,
-                   units=[weights.in_lsb(volts, gain, vref) for volts in units],
-                   bits={code: [weights.in_lsb(volts, gain * scale[code], vref) for volts in values]
-                         for code, values in bits.items()},
-                   trims=[weights.in_lsb(volts, gain, vref) for volts in trims],
+    # The trim code moves the capacitance at dac_top, and with it the LSB in volts, by about 0.1 %, which is
+    # left out.
+    def in_lsb(volts):
+        return weights.in_lsb(volts, gain, vref)
+
+    return Weights(gain=gain, units=[in_lsb(volts) for volts in units], bits=[in_lsb(volts) for volts in bits],
+                   segments=[in_lsb(sum(segments[code]) / len(segments[code])) for code in range(16)],
                    bridge_ratio=sum(ratios) / len(ratios))
 
 
 def report(result, corner_name):
     inl = weights.endpoint_inl(result.units)
-    nominal = result.bits[NOMINAL_TRIM]
     print(f"Weights in LSB at trim code {NOMINAL_TRIM}, corner {corner_name}")
     print(f"gain = {result.gain:.6f}")
     for index, weight in enumerate(result.units):
         print(f"unit{index}_lsb = {weight:.4f}")
     print(f"sample_unit_lsb = {weights.sample_unit(result.units):.4f}")
-    for code in sorted(result.bits):
-        suffix = "" if code == NOMINAL_TRIM else f"_trim{code}"
-        for bit, weight in enumerate(result.bits[code]):
-            print(f"bit{bit}{suffix}_lsb = {weight:.4f}")
-    for bit, weight in enumerate(result.trims):
-        print(f"trim{bit}_lsb = {weight:.4f}")
+    for bit, weight in enumerate(result.bits):
+        print(f"bit{bit}_lsb = {weight:.4f}")
+    for code, weight in enumerate(result.segments):
+        print(f"segment_trim{code}_lsb = {weight:.4f}")
     print(f"bridge_ratio = {result.bridge_ratio:.6f}")
     print(f"msb_inl_lsb = {weights.worst(inl):.4f}")
-    print(f"step_err_lsb = {weights.step_error(result.units, nominal):.4f}")
-    print(f"trim_step_lsb = {weights.trim_step(result.units, result.bits[0], result.bits[15], 0, 15):.4f}")
+    print(f"step_err_lsb = {weights.step_error(result.units, result.bits):.4f}")
+    print(f"trim_step_lsb = {(result.segments[0] - result.segments[15]) / 15:.4f}")
 
 
 def main():

@@ -10,10 +10,11 @@ PERIMETER_FF = 0.19
 HALF_SIDE = 2.58         # half of a 30.5 fF unit, the one shape of every MSB and LSB unit
 TRIM_RATIO = 0.27
 BRIDGE_RATIO_FACTOR = 1.045  # bridge perimeter-to-area ratio over the half unit's
+MAX_BAR_LENGTH = 1068  # in 10 nm, the room between the shield and the outer dummy ring (MiM spacing)
 # Fitted term of Cx_nom, set from the boundary run on the extracted array at tt so that the untrimmed
 # step lands near 1 LSB (1.00 with this value). It is no wire estimate, since the extraction of the
 # array alone puts 42 fF from dac_lsb to ground.
-LSB_FIT_FF = -1.0
+LSB_FIT_FF = 33.0
 SWITCH_JUNCTION_FF = 10.0  # trim switches and the lsb reset switch, from their netlists
 
 
@@ -42,8 +43,8 @@ bridge_target = (32 * unit + extra_nominal) / 31
 # the extracted array. At exactly the half unit's ratio the mean step was 1.09 at ss_cold and 0.91
 # at ff_hot, and at this ratio it is 1.03 and 0.98.
 def bar_um(target_ff, ratio):
-    shapes = [(width / 100, length / 100) for width in range(140, 261) for length in range(800, 1201)]
-    return min(shapes, key=lambda shape: abs(capacitance_ff(*shape) / target_ff - 1)
+    shapes = [(width / 100, length / 100) for width in range(140, 261) for length in range(800, MAX_BAR_LENGTH + 1)]
+    return min(shapes, key=lambda shape: 3 * abs(capacitance_ff(*shape) / target_ff - 1)
                + abs(2 * (shape[0] + shape[1]) / (shape[0] * shape[1]) / ratio - 1))
 
 

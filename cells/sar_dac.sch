@@ -245,10 +245,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 0 0 0 {name=C64 model=cap_mim_m3_1 W=2.58
 C {lab_pin.sym} 6300 -30 0 0 {name=l64t lab=top}
 C {lab_pin.sym} 6300 30 0 0 {name=l64b lab=bsmp}
 T {Bridge} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C65 model=cap_mim_m3_1 W=1.4 L=10.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C65 model=cap_mim_m3_1 W=1.43 L=10.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l65t lab=top}
 C {lab_pin.sym} 0 330 0 0 {name=l65b lab=lsb}
-T {bar of (32 Cu + 75.0 fF)/31 = 33.95 fF, perimeter over area 1.62 /um to track the half units (1.55 /um), bottom plate on dac_lsb so its substrate parasitic only adds to Cx} 30 290 0 0 0.2 0.2 {}
+T {bar of (32 Cu + 109.0 fF)/31 = 35.05 fF, perimeter over area 1.59 /um to track the half units (1.55 /um), bottom plate on dac_lsb so its substrate parasitic only adds to Cx} 30 290 0 0 0.2 0.2 {}
 T {LSB segment, every bit and the dummy as half units in mirrored pairs} 0 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C66 model=cap_mim_m3_1 W=2.58 L=2.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l66t lab=lsb}

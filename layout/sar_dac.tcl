@@ -94,8 +94,8 @@ put 0 6 bridge none
 for {set i -7} {$i <= 7} {incr i} {
     for {set j -7} {$j <= 7} {incr j} {
         set ring [expr {max(abs($i), abs($j))}]
-        set outer_row [expr {abs($j) == 6 && (abs($i) >= 4 || abs($i) == 1)}]
-        if {$ring == 7 || $outer_row || "$i,$j" in {0,0 0,-5 0,-6 5,-5 -5,5 -3,6 3,-6}} { put $i $j dummy half }
+        set outer_row [expr {abs($j) == 6 && (abs($i) >= 4 || abs($i) == 1) && "$i,$j" ni {4,6 -4,-6}}]
+        if {$ring == 7 || $outer_row || "$i,$j" in {0,0 0,-5 0,-6 5,-5 -5,5 -3,6 3,-6 4,5 -4,-5}} { put $i $j dummy half }
     }
 }
 
@@ -122,7 +122,20 @@ foreach pair $pairs {
     incr unary
 }
 
-# Core pairs fill outwards, small bits first and the LSB dummy last.
+# Each core slot's bottom plate leaves on a met2 track beside the tracks of the slots above and below it
+# in its column, all the way down out of the array. Beside a trim track that is out (on dac_lsb), any
+# other plate's track couples to dac_lsb, by about 4.6 fF for each such neighbour, and skews its weight.
+# So the trim units stand in columns of their own. bt3 fills column 0 between the bridge and the grounded
+# centre, and the smaller trim bits stand in column 4 above row 0, between a dummy in place of an MSB unit
+# and the LSB dummy (on VSS). The trim tracks of column 4 still couple to each other, which makes the
+# trim code's steps uneven (see the design notes).
+set trim_slots {{0 1 bt3} {0 2 bt3} {0 3 bt3} {0 4 bt3} {4 1 bt2} {4 2 bt2} {4 3 bt1} {4 4 bt0} {4 0 lsb_dummy}}
+foreach entry $trim_slots {
+    lassign $entry i j group
+    set kind [expr {$group eq "bt0" ? "trim_half" : ($group eq "lsb_dummy" ? "half" : "trim")}]
+    put $i $j $group $kind
+    put [expr {-$i}] [expr {-$j}] $group $kind
+}
 set core {}
 for {set i 0} {$i <= 4} {incr i} {
     for {set j -4} {$j <= 4} {incr j} {
@@ -131,17 +144,15 @@ for {set i 0} {$i <= 4} {incr i} {
         }
     }
 }
-set groups {bl0 bt0 bl1 bl1 bt1 bl2 bl2 bl2 bl2 bt2 bt2}
-foreach count {8 4 16} group {bl3 bt3 bl4} {
+set groups {}
+foreach count {1 2 4 8 16} group {bl0 bl1 bl2 bl3 bl4} {
     lappend groups {*}[lrepeat $count $group]
 }
-lappend groups lsb_dummy
 if {[llength $groups] != [llength $core]} { error "[llength $groups] core groups for [llength $core] pairs" }
 foreach pair [lsort -integer -index 0 $core] group $groups {
     lassign $pair distance i j
-    set kind [expr {$group eq "bt0" ? "trim_half" : ([string match bt* $group] ? "trim" : "half")}]
-    put $i $j $group $kind
-    put [expr {-$i}] [expr {-$j}] $group $kind
+    put $i $j $group half
+    put [expr {-$i}] [expr {-$j}] $group half
 }
 
 proc side_at {key} {

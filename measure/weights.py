@@ -30,6 +30,23 @@ def trim_weight(delta, lsb_before, vref):
     return -delta * vref / lsb_before
 
 
+def bridge_coupling(top_steps, lsb_steps):
+    """dac_top step per dac_lsb step for plates on the LSB side, from the sums of many steps.
+
+    Every LSB-side plate moves dac_top by this fraction of its dac_lsb step, so the small top steps are read
+    from the far larger lsb steps.
+    """
+    if not top_steps or len(top_steps) != len(lsb_steps):
+        raise MeasureError(f"{len(top_steps)} dac_top steps for {len(lsb_steps)} dac_lsb steps")
+    lsb_total = sum(lsb_steps)
+    if lsb_total == 0:
+        raise MeasureError("dac_lsb does not move")
+    coupling = sum(top_steps) / lsb_total
+    if not 0 < coupling < 1:
+        raise MeasureError(f"dac_top follows dac_lsb by {coupling:.4f}, outside 0 to 1")
+    return coupling
+
+
 def endpoint_inl(units):
     """Signed INL of the 32 MSB levels against the line through the first and last."""
     if len(units) != UNITS:

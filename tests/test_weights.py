@@ -80,6 +80,15 @@ class ArithmeticTests(unittest.TestCase):
         with self.assertRaises(MeasureError):
             weights.trim_step([32.0] * 31, low, high, 8, 8)
 
+    def test_bridge_coupling(self):
+        self.assertAlmostEqual(weights.bridge_coupling([0.003, 0.0011, -0.002], [0.1, 0.05, -0.08]), 0.0021 / 0.07)
+        with self.assertRaises(MeasureError):
+            weights.bridge_coupling([0.1, 0.2], [0.01, 0.02])
+        with self.assertRaises(MeasureError):
+            weights.bridge_coupling([0.001], [-0.03])
+        with self.assertRaises(MeasureError):
+            weights.bridge_coupling([0.001, 0.002], [0.03])
+
     def test_sample_unit(self):
         self.assertAlmostEqual(weights.sample_unit([32.0] * 31), 32)
         self.assertAlmostEqual(weights.sample_unit([32.0] * 30 + [30.0]), 34)
@@ -105,22 +114,20 @@ class BenchTests(unittest.TestCase):
         found = self.extract("ideal")
         for weight in found.units:
             self.assertAlmostEqual(weight, 32, places=6)
-        for weight, ideal in zip(found.bits[8], IDEAL_BITS):
+        for weight, ideal in zip(found.bits, IDEAL_BITS):
             self.assertAlmostEqual(weight, ideal, places=6)
         self.assertAlmostEqual(weights.sample_unit(found.units), 32, places=5)
         self.assertAlmostEqual(found.bridge_ratio, 1 / 32, places=8)
-        self.assertAlmostEqual(weights.step_error(found.units, found.bits[8]), 0, places=6)
+        self.assertAlmostEqual(weights.step_error(found.units, found.bits), 0, places=6)
 
-    def test_trim_step_of_ideal_array(self):
+    def test_segment_at_every_code(self):
         # Two-node array with unit 1, trim unit 0.25 and 2 units on dac_lsb, bridge (32 + 2 + 8 * 0.25) / 31:
-        # the LSB segment weighs 992 bridge / lsb node total, which is 35.161 units at code 0 and 38.911 at 15.
+        # the LSB segment weighs 992 bridge / lsb node total, 31 at code 8 and 32.763 at code 0. The LSB in
+        # volts is taken at code 8, which leaves an error of a few thousandths.
         found = self.extract("ideal")
         bridge = 36 / 31
-        expected = 992 * bridge * (1 / (bridge + 34) - 1 / (bridge + 37.75)) / 15
-        step = weights.trim_step(found.units, found.bits[0], found.bits[15], 0, 15)
-        self.assertAlmostEqual(step, expected, places=5)
-        self.assertAlmostEqual(found.trims[3], 2.0, places=4)
-        self.assertAlmostEqual(found.trims[0], 8 * bridge / (bridge + 34 + 2.25), places=4)
+        for code, weight in enumerate(found.segments):
+            self.assertAlmostEqual(weight, 992 * bridge / (bridge + 34 + 0.25 * code), delta=0.005, msg=f"code {code}")
 
     def test_wide_unit_gives_inl(self):
         found = self.extract("skewed")

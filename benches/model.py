@@ -1,0 +1,33 @@
+import sys
+
+from simulate import Corner
+from model_runs import level_codes, model_parameters, trim_search
+from measure.codes import errors, ideal_code
+from measure.histogram import linearity, read_histogram
+from measure.waveform import MeasureError
+
+LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]
+
+corner = Corner()
+params = model_parameters(corner)
+trim_code, step_error = trim_search(corner, params)
+inputs = [corner.vdd * (c + 0.5) / 1024 for c in LEVELS]
+codes = level_codes(corner, params, trim_code, inputs)
+
+try:
+    _, _, counts = read_histogram(corner.folder / "histograms" / f"trim{trim_code}.txt")
+    dnl, inl = linearity(counts)
+    error = errors(codes, [ideal_code(volts, corner.vdd) for volts in inputs])
+except MeasureError as problem:
+    sys.exit(f"model: {problem}")
+
+print(f"Model at corner {corner.name}, trim code {trim_code} from the trim procedure (noise on for the histograms, "
+      f"off for the levels)")
+print(f"{'level':>6} {'code':>6} {'error':>6}")
+for level, code, wrong in zip(LEVELS, codes, error):
+    print(f"{level:6d} {code:6d} {wrong:6d}")
+print(f"trim_code = {trim_code}")
+print(f"step_err_lsb = {step_error:.4f}")
+print(f"dnl_lsb = {max(abs(value) for value in dnl):.4f}")
+print(f"inl_lsb = {max(abs(value) for value in inl):.4f}")
+print(f"max_err_lsb = {max(abs(value) for value in error)}")
