@@ -61,10 +61,15 @@ include rtl/rtl.mk
 
 # RUNS OUTSIDE CI
 # Each writes its table to build/, which doc/ quotes with the date and the command.
-.PHONY: crossings trim-sweep
+.PHONY: crossings trim-sweep ctrl-picture
 
 crossings: build
 	python3 benches/crossings.py --cores $(shell nproc)
 
 trim-sweep: build
 	python3 benches/trim_sweep.py --cores $(shell nproc)
+
+# The flow bench leaves its run in build/run/flow, and the picture is drawn from there.
+ctrl-picture: build
+	signoff sim signoff/stoat_sar.toml flow --out build/run/flow -j 1
+	$(PYTHON_EXE) flow/picture.py build/run/flow/spec/flow/tt doc/sar_ctrl_layout.png
