@@ -27,6 +27,15 @@ xdut vin vref vdda vddd 0 ibias clk rst_n trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid stoat_sar
 
 .save i(vvdda) i(vvddd) i(vvref)
+* Controller pins at the bridges, for the switching activity of the logic power.
+.save clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28 xdut.pre_bm27
++ xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21 xdut.pre_bm20
++ xdut.pre_bm19 xdut.pre_bm18 xdut.pre_bm17 xdut.pre_bm16 xdut.pre_bm15 xdut.pre_bm14 xdut.pre_bm13
++ xdut.pre_bm12 xdut.pre_bm11 xdut.pre_bm10 xdut.pre_bm9 xdut.pre_bm8 xdut.pre_bm7 xdut.pre_bm6
++ xdut.pre_bm5 xdut.pre_bm4 xdut.pre_bm3 xdut.pre_bm2 xdut.pre_bm1 xdut.pre_bm0 xdut.pre_bl4
++ xdut.pre_bl3 xdut.pre_bl2 xdut.pre_bl1 xdut.pre_bl0 xdut.pre_code9 xdut.pre_code8 xdut.pre_code7
++ xdut.pre_code6 xdut.pre_code5 xdut.pre_code4 xdut.pre_code3 xdut.pre_code2 xdut.pre_code1
++ xdut.pre_code0 xdut.pre_valid
 .options klu
 .tran 1n {38*period} 0 50n
 .control
@@ -34,5 +43,13 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt i(vvdda) i(vvddd) i(vvref)
+wrdata activity.txt clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28
++ xdut.pre_bm27 xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21
++ xdut.pre_bm20 xdut.pre_bm19 xdut.pre_bm18 xdut.pre_bm17 xdut.pre_bm16 xdut.pre_bm15 xdut.pre_bm14
++ xdut.pre_bm13 xdut.pre_bm12 xdut.pre_bm11 xdut.pre_bm10 xdut.pre_bm9 xdut.pre_bm8 xdut.pre_bm7
++ xdut.pre_bm6 xdut.pre_bm5 xdut.pre_bm4 xdut.pre_bm3 xdut.pre_bm2 xdut.pre_bm1 xdut.pre_bm0
++ xdut.pre_bl4 xdut.pre_bl3 xdut.pre_bl2 xdut.pre_bl1 xdut.pre_bl0 xdut.pre_code9 xdut.pre_code8
++ xdut.pre_code7 xdut.pre_code6 xdut.pre_code5 xdut.pre_code4 xdut.pre_code3 xdut.pre_code2
++ xdut.pre_code1 xdut.pre_code0 xdut.pre_valid
 .endc
 .end
