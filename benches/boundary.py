@@ -2,6 +2,7 @@ import os
 import sys
 
 from simulate import Corner, deck_head, run
+from model_runs import model_parameters, trim_search
 from measure.boundary import boundary_codes, steps, worst_step_error
 from measure.waveform import MeasureError, column, read_table, value_at
 
@@ -13,10 +14,6 @@ EDGE = 2e-9
 
 corner = Corner()
 vdd = corner.vdd
-# a trim sweep sets the code with --at trim=N
-trim_code = int(float(os.environ.get("SIGNOFF_TRIM", NOMINAL_TRIM)))
-if not 0 <= trim_code <= 15:
-    sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
 
 # CODE SEQUENCE
 # Each boundary pair is applied back to back, so leakage on the floating dac_top between them is negligible.
@@ -40,13 +37,15 @@ def pwl(name):
     return " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
 
 
-signals = [f"bm{i}" for i in range(30, -1, -1)] + [f"bl{bit}" for bit in range(4, -1, -1)]
-sources = "\n".join(f"v{name} {name}_source 0 pwl({pwl(name)})\n"
-                    f"xbuf_{name} {name}_source 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in signals)
-trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
-stop = ends[-1] + 10e-9
+def array_steps(trim_code, run_name):
+    """The 31 boundary steps in LSB of the array with its drivers at a trim code."""
+    signals = [f"bm{i}" for i in range(30, -1, -1)] + [f"bl{bit}" for bit in range(4, -1, -1)]
+    sources = "\n".join(f"v{name} {name}_source 0 pwl({pwl(name)})\n"
+                        f"xbuf_{name} {name}_source 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in signals)
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
+    stop = ends[-1] + 10e-9
 
-deck = f"""* stoat_sar capacitor array boundary steps
+    deck = f"""* stoat_sar capacitor array boundary steps
 {deck_head(corner)}
 
 * CONTROL
@@ -76,26 +75,49 @@ xbuf_cmp cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata boundary.txt v(xana.dac_top)
+wrdata {run_name}.txt v(xana.dac_top)
 .endc
 .end
 """
-run(corner, "boundary", deck)
+    run(corner, run_name, deck)
 
-try:
-    table = read_table(corner.folder / "boundary.txt")
-    time, top = column(table, "time"), column(table, "v(xana.dac_top)")
-    volts = {code: value_at(time, top, end - 2e-9) for code, end in zip(order, ends)}
-    step_list = steps(volts)
-except MeasureError as problem:
-    sys.exit(f"boundary: {problem}")
+    try:
+        table = read_table(corner.folder / f"{run_name}.txt")
+        time, top = column(table, "time"), column(table, "v(xana.dac_top)")
+        volts = {code: value_at(time, top, end - 2e-9) for code, end in zip(order, ends)}
+        return steps(volts)
+    except MeasureError as problem:
+        sys.exit(f"boundary: {problem}")
 
-print(f"Trim code {trim_code}{' (untrimmed)' if trim_code == NOMINAL_TRIM else ''}, corner {corner.name}")
+
+# TRIM
+# A trim sweep sets the code with --at trim=N. Otherwise the production procedure picks it on the model,
+# whose parameters come from the block runs of this corner.
+if "SIGNOFF_TRIM" in os.environ:
+    trim_code = int(float(os.environ["SIGNOFF_TRIM"]))
+    if not 0 <= trim_code <= 15:
+        sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
+    source = "set by the sweep"
+else:
+    trim_code, _ = trim_search(corner, model_parameters(corner))
+    source = "from the trim procedure on the model"
+
+# The untrimmed array is run as well unless the code is the untrimmed one or a sweep runs every code.
+step_list = array_steps(trim_code, "boundary")
+if trim_code == NOMINAL_TRIM:
+    untrimmed = step_list
+elif source == "set by the sweep":
+    untrimmed = None
+else:
+    untrimmed = array_steps(NOMINAL_TRIM, "untrimmed")
+
+print(f"Trim code {trim_code} {source}, corner {corner.name}")
 print("boundary  step (LSB)")
 for k, step in enumerate(step_list, start=1):
     print(f"{32 * k:8d}  {step:.4f}")
 print(f"trim_code = {trim_code}")
-print(f"worst_err_lsb = {worst_step_error(step_list):.4f}")
-if trim_code == NOMINAL_TRIM:
-    print(f"untrimmed_err_lsb = {worst_step_error(step_list):.4f}")
+print(f"step_err_lsb = {worst_step_error(step_list):.4f}")
+if untrimmed:
+    print(f"untrimmed_err_lsb = {worst_step_error(untrimmed):.4f}")
+    print(f"untrimmed_mean_step_lsb = {sum(untrimmed) / len(untrimmed):.4f}")
 print(f"mean_step_lsb = {sum(step_list) / len(step_list):.4f}")

@@ -1,6 +1,7 @@
 import sys
 
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
+from model_runs import level_codes, model_parameters, trim_search
 from measure.codes import errors, ideal_code, read_codes
 from measure.timing import lags
 from measure.waveform import MeasureError, column, crossings, read_table
@@ -8,12 +9,17 @@ from measure.waveform import MeasureError, column, crossings, read_table
 PERIOD = 1 / 1.2e6
 CONVERSION = 12 * PERIOD
 LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]
-TRIM_CODE = 8
 EDGE = 20e-9
 STEP_DELAY = 5e-9  # input moves this long after each sampling instant
 
 corner = Corner()
 vdd = corner.vdd
+
+# TRIM
+# The production procedure picks the trim code on the model, whose parameters come from the block runs of
+# this corner.
+params = model_parameters(corner)
+trim_code, model_step_error = trim_search(corner, params)
 
 # INPUT SCHEDULE
 # Reset is released between clock edges, the second rising edge after it is the first sampling instant, and each
@@ -31,7 +37,7 @@ pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
-trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if TRIM_CODE >> bit & 1 else 0}" for bit in range(4))
+trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
 saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.xana.dac_lsb)", "v(xdut.rst)",
          "v(xdut.smp)", "v(xdut.xana.vg)"]
 
@@ -45,12 +51,14 @@ xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sa
 
 {macro_transient("convert", saved, stop)}"""
 run(corner, "convert", deck)
+model_codes = level_codes(corner, params, trim_code, inputs[2:])
 
 try:
     table = read_table(corner.folder / "convert.txt")
     codes = read_codes(table, vdd)
     ideals = [ideal_code(volts, vdd) for volts in inputs]
     error = errors(codes, ideals)
+    model_diff = errors(codes[2:], model_codes)
     top, lsb = column(table, "v(xdut.xana.dac_top)"), column(table, "v(xdut.xana.dac_lsb)")
     time = column(table, "time")
     smp_lags = lags(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)"), vdd / 2)
@@ -64,11 +72,14 @@ try:
 except MeasureError as problem:
     sys.exit(f"convert: {problem}")
 
-print(f"Trim code {TRIM_CODE} (nominal), corner {corner.name}")
-print(f"{'level':>8} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6}")
-for label, volts, ideal, code, wrong in zip(["0 V", "VREF", *map(str, LEVELS)], inputs, ideals, codes, error):
-    print(f"{label:>8} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d}")
-print(f"trim_code = {TRIM_CODE}")
+print(f"Trim code {trim_code} from the trim procedure on the model, corner {corner.name}")
+print(f"{'level':>8} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6} {'model':>6}")
+for label, volts, ideal, code, wrong, model in zip(["0 V", "VREF", *map(str, LEVELS)], inputs, ideals, codes, error,
+                                                   ["", "", *map(str, model_codes)]):
+    print(f"{label:>8} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d} {model:>6}")
+print(f"trim_code = {trim_code}")
+print(f"model_step_err_lsb = {model_step_error:.4f}")
+print(f"model_diff_lsb = {max(abs(value) for value in model_diff)}")
 print(f"max_err_lsb = {max(abs(value) for value in error[2:])}")
 print(f"hold_err_lsb = {max(abs(value) for value in error[:2])}")
 for level, code in zip(LEVELS, codes[2:]):

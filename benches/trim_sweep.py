@@ -28,7 +28,7 @@ def main():
     out = ROOT / "build" / "trim_sweep"
     command = ["signoff", "sim", "signoff/stoat_sar.toml", "boundary", "--corner", ",".join(CORNERS),
                "--at", "trim=" + ",".join(map(str, CODES)), "--out", str(out), "-j", str(cores)]
-    # signoff exits 1 here because boundary_step has no trimmed figure yet, so every run is checked below
+    # signoff exits 1 here because a sweep run prints no untrimmed figure, so every run is checked below
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-3000:])
 
