@@ -301,3 +301,65 @@ window became too short after the second attempt at the cut, and its k of 1.22 a
 and the error is 0.05 to 0.30 LSB over the corners. The same reading also showed that the ``cmp_ref``
 switch had to be narrowed from 8.1 to 7.6 um once the array was extracted, because ``dac_top``
 carries more capacitance than the schematic estimate.
+
+LSB weights skewed by the trim tracks
+-------------------------------------
+
+The first block runs for the model showed that the LSB capacitors of the extracted array were not
+binary. At tt and trim code 8, ``weights`` read bit 0 to bit 4 as 1.22, 2.41, 4.28, 8.29 and 14.93
+LSB, so at the middle of every 32-code segment (from x01111 to x10000) the DAC fell by 1.3 LSB: a
+missing code 32 times over, which the 32-code boundaries, the eight DC levels and the MSB INL
+never showed. A run of the bare extracted array with ideal plate sources gave the same ratios, and
+a linear solve of its capacitances reproduced them.
+
+The cause was the layout. Every core plate leaves on a met2 track beside the tracks of the slots
+above and below it in its column, all the way out of the array, and neighbouring tracks couple by
+about 4.6 fF. Trim units were spread through the core, so LSB tracks ran beside trim tracks. A trim
+plate that is out sits on ``dac_lsb``, so the coupling added 9 to 27 fF from the LSB plates to
+``dac_lsb``, far more in proportion on the small bits.
+
+- The trim units now stand in columns of their own: bt3 fills column 0 between the bridge (which
+  has no track) and the grounded centre, and bt0, bt1 and bt2 stand in column 4 above row 0 and its
+  mirror, between the LSB dummy (on VSS) and a dummy that takes the place of an MSB unit at (4, 5).
+  That MSB unit moved to (4, 6) in the outer row. The largest coupling from an LSB plate to a trim
+  plate is now 1.1 fF, and ``weights`` reads 1.01, 2.00, 4.01, 8.04 and 16.06 LSB at tt.
+- Without the dummy at (4, 5), the track of MSB unit 21 ran beside that of bt0 and took 10 fF to
+  ``dac_lsb``, so its boundary step read 1.43 LSB.
+- The bridge was sized again on the new parasitic (``LSB_FIT_FF`` of 33 fF in ``sar_dac.py``, where
+  the old fit of -1 fF had absorbed the coupling), and its length is held to 10.68 um so that the
+  bar keeps the MiM spacing (1.34 um) to the outer dummy ring. Magic's DRC found that spacing at
+  10.72 um.
+
+The model's row ``model_dnl`` (0.5 LSB, the budget's boundary residue and weight error) now covers
+this at every corner, and the planted slip ``lsb_bits_swapped`` shows that it fails when the bits
+are drawn out of order.
+
+Uneven trim steps
+~~~~~~~~~~~~~~~~~
+
+The trim tracks of column 4 still run side by side, so a pair of trim bits couples to ``dac_lsb``
+when one is in and the other out. Grounded met2 between them was tried: it turned the coupling into
+about 9 fF to ground on each trim track, which a trim plate sheds when it goes in, so bt0 then moved
+the segment the wrong way. One empty track between them only halved the coupling. So the trim code
+now moves the LSB segment unevenly. At tt its weight in LSB reads, for codes 0 to 15: 32.27, 32.18,
+31.29, 31.87, 31.47, 31.39, 31.18, 31.76, 31.01, 30.92, 30.10, 30.64, 30.28, 30.20, 30.00 and
+30.54. The steps are not monotonic, but sorted by weight no two codes lie more than 0.31 LSB apart,
+and the range is 2.3 LSB (the plan asked for 3.6). The trim procedure tries every code, so it does
+not need a monotonic trim. ``weights`` therefore weighs the segment at every trim code, and the
+model takes the bridge ratio of each code from it rather than building it from trim weights.
+
+A layout with short trim tracks, for example the trim units in the outermost core rows with a bus
+above the array for the upper ones, would give even steps.
+
+Weighing the LSB side
+~~~~~~~~~~~~~~~~~~~~~
+
+- An LSB bit moves ``dac_top`` by little more than a millivolt, about three times the solver's
+  tolerance at that level. Each bit is weighed by its ``dac_lsb`` step, with the coupling from
+  ``dac_lsb`` to ``dac_top`` taken from the whole segment's steps.
+- The trim plates were first weighed by switching them with ``dac_lsb`` high. That leaves
+  ``dac_lsb`` about 0.1 V below ground once the LSB plates fall, where its off reset switch leaks
+  about 1.4 mV in 100 ns. The segment is now weighed at each code with the trim code set while the
+  LSB plates are low, and the trim plate weights are no longer read.
+- Steps of MSB units read at ``dac_lsb`` carry each unit's own coupling to ``dac_lsb`` (1.8 fF for
+  bm2), so the bridge ratio of each code is taken from the segment's weight, not from unit steps.

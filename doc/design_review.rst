@@ -44,9 +44,9 @@ design carries and the run that covers it. No limit was eased for any of them.
      - medium
      - Ct = 0.27 Cu (0.24 LSB a step). Ca is one rectangle. At most 0.3 fF between ``dac_lsb``
        and ``dac_top`` once drawn.
-     - ``boundary`` prints the untrimmed step (row ``boundary_untrimmed``). The trimmed row,
-       the trim sweep and the extracted coupling wait for the trim procedure and the drawn
-       array, and are on the pending list.
+     - ``boundary`` at the trim procedure's code with the untrimmed step beside it (rows
+       ``boundary_step`` and ``boundary_untrimmed``), ``make trim-sweep``, and the extracted
+       coupling (row ``lsb_top_coupling``). The trim tracks made the steps uneven, see finding 16.
    * - 5
      - With ``vmid`` allowed 0.15 V off mid-rail, the first trial at ff_hot takes ``dac_top``
        to 2.08 V, past the supply.
@@ -59,7 +59,7 @@ design carries and the run that covers it. No limit was eased for any of them.
      - high
      - Errors outside the model capped at 0.45 LSB in total. The model converts the DC levels
        with noise off.
-     - Row ``model_agreement``, pending until the model exists.
+     - Row ``model_agreement`` at every corner.
    * - 7
      - A whole-macro run was estimated at 5 to 12 minutes, and CI at 30 to 39 minutes.
      - medium
@@ -79,8 +79,9 @@ design carries and the run that covers it. No limit was eased for any of them.
      - high
      - ``rst`` closes the top-plate switches before ``smp`` rises. ``smp`` is ``rst`` delayed
        through kit delay cells, so the order holds at both edges.
-     - Rows ``convert_top_rails`` and ``track_top_rails``. The logic bench that checks the order
-       is not built yet and is on the pending list.
+     - Rows ``convert_top_rails`` and ``track_top_rails``. The logic bench checks that ``rst``
+       rises no later than the driver bits leave the last code (row ``logic_bench``), and
+       ``smp`` follows ``rst`` through the delay cells in every whole-macro run.
    * - R1
      - At the start of tracking the plates jump to the new input within a few nanoseconds. With
        top-plate switches slower than the plate path, ``dac_top`` follows the plates to about
@@ -105,8 +106,8 @@ design carries and the run that covers it. No limit was eased for any of them.
      - ``rst`` comes from a rising-edge register and is high for counts 0 and 1. ``smp``
        follows it by 5 to 15 ns at both edges. The LSB is captured by the output latch at the
        same rising edge that closes the top-plate switches.
-     - Every ``convert`` run, whose codes would show a random LSB. The logic bench that checks
-       the edge order is not built yet and is on the pending list.
+     - Every ``convert`` run, whose codes would show a random LSB, and the logic bench, which
+       checks that ``rst`` is high for counts 0 and 1 only (row ``logic_bench``).
 
 The first cut was read again as a design review, with block runs and whole-macro ``convert`` runs,
 and six more findings (10 to 15) came out of it.
@@ -177,3 +178,26 @@ and six more findings (10 to 15) came out of it.
        ``power``, ``hold`` and ``stress`` instantiate ``stoat_sar``, driving their pins. The block
        benches take one leaf cell, or the comparator or ``vmid`` with its bias mirror.
      - Reading the decks in ``benches/``.
+
+The model's first block runs on the drawn array gave one more finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The LSB capacitors of the extracted array weighed 1.22, 2.41, 4.28, 8.29 and 14.93 LSB at
+       tt, trim code 8, because their met2 tracks ran beside those of trim plates that sit on
+       ``dac_lsb`` while out. The DAC fell by 1.3 LSB in the middle of every 32-code segment, a
+       missing code that no DC level, boundary or MSB INL showed, and an SNDR near 53.5 dB.
+     - high
+     - Trim units in columns of their own, between VSS-tracked slots, the bridge sized again on
+       the new parasitic. The bits now read 1.01 to 16.06 LSB. The trim steps stay uneven, which
+       the exhaustive trim procedure tolerates, and are on the pending list.
+     - Row ``model_dnl`` at every corner with the planted slip ``lsb_bits_swapped``, rows
+       ``sndr`` and ``boundary_step``, and the segment weights of ``weights``.

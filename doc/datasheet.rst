@@ -1,0 +1,147 @@
+stoat-sar datasheet
+===================
+
+stoat-sar is a 10-bit, 100 kS/s successive-approximation ADC hard macro for SKY130, built for
+wearable biopotential and patch-sensor chips. It converts one single-ended input between 0 V and
+VREF, with VREF tied to the analog supply, and its analog blocks draw about 2 uW at 1.8 V. A
+split-segmented capacitor DAC samples on its MSB bottom plates through a bootstrapped switch, and a
+four-bit trim array on the bridge's LSB side is set once in production by the trim procedure.
+
+Every figure below comes from RUN_NAME, unless a line names another run. Its source is given as in
+the sign-off: transistors (whole macro or a block, with the drawn DAC array extracted), schematic,
+or the real-number model fed by block runs at the same corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vin``
+     - in
+     - analog input, 0 to VREF, to be driven through at most 1 kOhm
+   * - ``vref``
+     - in
+     - reference, equal to VDDA
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     - analog and logic supplies at one voltage, one ground
+   * - ``ibias``
+     - in
+     - 100 nA bias current into the macro
+   * - ``clk``
+     - in
+     - 1.2 MHz conversion clock
+   * - ``rst_n``
+     - in
+     - active-low reset, held low across at least one rising edge of ``clk``
+   * - ``trim3`` to ``trim0``
+     - in
+     - trim code from the production procedure, static
+   * - ``code9`` to ``code0``
+     - out
+     - result, held for one conversion
+   * - ``valid``
+     - out
+     - high for one clock period when ``code`` updates
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - Supply (VDDA = VDDD = VREF)
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -20 C
+     - 25 C
+     - 85 C
+   * - Clock
+     -
+     - 1.2 MHz
+     -
+   * - Sample rate (12 clock periods)
+     -
+     - 100 kS/s
+     -
+   * - Bias current
+     -
+     - 100 nA
+     -
+
+Timing
+------
+
+After ``rst_n`` rises the macro converts continuously, one conversion every 12 clock periods. The
+top-plate switches close at the rising edge that starts a conversion, and the input is tracked for
+two periods. The sampling instant is the rising edge two periods later, when ``rst`` opens the
+top-plate switches, and ``sar_boot`` cuts the plates from the input CUT_LAG after it. The input may
+change from 1 ns after the sampling instant (row ``hold_window``: full-scale steps with 2 ns edges
+starting 1 ns and 5 ns after the instant move no code at any corner). Bits 9 to 0 are decided in
+the next ten periods, and ``code`` with ``valid`` updates at the rising edge that ends the
+conversion, ten periods after its sampling instant.
+
+Trim
+----
+
+The trim code is found once per part by the procedure of ``model/sar_trim.sv``: a slow ramp with
+64 conversions per LSB is converted at every trim code, and the code whose worst 32-code boundary
+step (the width of codes 32k - 1) lies nearest to 1 LSB is chosen. On nominal devices the procedure
+picks code TRIM_CODES. Code 8 is the untrimmed code. The trim steps are uneven because the trim
+tracks couple to each other, so a tester must try every code rather than search.
+
+Key parameters
+--------------
+
+Min, typ and max are taken over the three corners (tt, ss_cold at 1.62 V and -20 C, ff_hot at
+1.98 V and 85 C) and, for rows with mismatch, over 8 fixed-seed samples at each. Typ is the tt
+value, or the median of the tt samples.
+
+.. include:: datasheet_figures.rst
+
+FOM_TEXT
+
+The device-voltage row is not met: a plate held at a rail is pushed about 0.2 V past it when a
+large group of plates switches, and the kick of the plates' cut lifts two nodes of ``sar_boot``
+past VDDA. Three attempts are recorded in the design notes.
+
+Curves
+------
+
+.. figure:: model_transfer.png
+
+   Transfer of the model at tt, trim code from the procedure, from the procedure's own ramp
+   histogram (``doc/plots.py``).
+
+.. figure:: model_linearity.png
+
+   DNL and INL of the model at tt, from the same histogram, with the model's noise on.
+
+.. figure:: sndr_spectrum.png
+
+   Output spectrum of the model's near-Nyquist sine at -0.5 dBFS, tt, first mismatch sample, with
+   noise on.
+
+.. figure:: track_settling.png
+
+   Tracking of a full-scale step through 1 kOhm at ss_cold, transistors with the extracted array
+   (``track``). The sampling error is read just after ``rst`` falls.
+
+.. figure:: sar_dac_layout.png
+
+   The DAC array (105.2 by 121.0 um), drawn in Magic from ``layout/sar_dac.tcl``.
+
+.. figure:: sar_ctrl_layout.png
+
+   The controller after the stock OpenROAD flow on sky130hd (61.5 um square).

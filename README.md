@@ -32,7 +32,20 @@ The DAC array is drawn in Magic from `layout/sar_dac.tcl` (105.2 by 121.0 um, 12
 as signoff measures it). Every capacitor is built from 15.3 fF half units, the bridge is one bar with
 the half unit's perimeter-to-area ratio so that the weights track over the cap corners, and every
 thermometer level, LSB bit and trim bit has its centroid at the array's centre. Dummies ring the
-array, and a grounded ring shields the LSB core from the MSB rings.
+array, and a grounded ring shields the LSB core from the MSB rings. The trim units stand in columns
+of their own, so that no LSB plate's track runs beside a trim plate's (see the design notes, "LSB
+weights skewed by the trim tracks").
+
+The controller is SystemVerilog (`rtl/`). It runs in ngspice through d_cosim and Verilator, and goes
+through the kit's stock OpenROAD flow on sky130hd (`flow/`, 61.5 um square).
+
+A real-number model (`model/stoat_sar_model.sv`) wraps the controller's RTL with the sampled charge
+and its kT/C noise, the unit, LSB and bridge weights and the comparator's offset and noise. Every
+bench that uses it first runs the blocks that give its parameters at the same corner and sample:
+`weights` on the extracted array, `cmp_offset`, `cmp_noise` and a .noise run of the top-plate
+switches (`benches/ktc.sp`). The production trim procedure (`model/sar_trim.sv`) reads the model's
+ramp histograms at every trim code and returns the code whose worst 32-code boundary step lies
+nearest to 1 LSB.
 
 ![DAC array](doc/sar_dac_layout.png)
 
@@ -166,9 +179,10 @@ failed only on the items of `signoff/pending`, which it prints.
 
 On a fresh machine two commands do all the set-up:
 
-- `make` netlists the schematics with xschem, builds the controller for ngspice with Verilator,
-  draws the DAC array with Magic, converts the eight DC levels at typical on transistors and prints
-  each code beside the ideal one.
+- `make` netlists the schematics with xschem, builds the controller for ngspice and the model's
+  tester with Verilator, draws the DAC array with Magic, trims the part on the model, converts the
+  eight DC levels at typical on transistors and prints each code beside the ideal one and the
+  model's.
 - `make test` runs the measurement unit tests and then `signoff run` on every configuration in
   `signoff/` (`stoat_sar.toml` for the converter, `sar_dac.toml` for the drawn array's DRC, LVS,
   extraction and coupling). `.ci/run` calls it.
@@ -178,10 +192,14 @@ Runs outside CI, whose results are kept in `doc/`:
 - `make crossings` runs the block benches at the crossings of the supply, temperature and
   passive ranges beyond the three corners, and `convert` at fast and hot with a low supply.
 - `make trim-sweep` runs `boundary` at trim codes 0 to 15 at every corner.
-- `make picture` draws `doc/sar_dac_layout.png` with KLayout.
+- `make picture` draws `doc/sar_dac_layout.png` with KLayout, and `make ctrl-picture` runs the
+  flow and draws `doc/sar_ctrl_layout.png`.
+- `python3 doc/plots.py` draws the datasheet's curves from the last `signoff run` (it needs
+  matplotlib), and `python3 doc/datasheet_table.py --name RUN` writes its parameter table.
 
-The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim, Magic,
-Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
+The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim and the
+model, Icarus Verilog for the reset test, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -191,8 +209,10 @@ Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
 | `spice/` | hand-written upper levels, `sar_analog.spice` and `stoat_sar.spice` |
 | `layout/` | the array's Magic script, its picture script and a wiring report |
 | `rtl/` | controller, thermometer decoder and the d_cosim wrapper |
+| `model/` | real-number model, trim procedure, tester and the controller's testbenches |
+| `flow/` | the stock OpenROAD flow's configuration for the controller |
 | `benches/` | ngspice decks, command benches, and the crossing and trim sweep runners |
-| `measure/` | code error, boundary, power, stress, weight, coupling and trim measurements, tested in `tests/` |
+| `measure/` | code error, boundary, power, activity, stress, weight, coupling, trim, histogram, spectrum and model parameter measurements, tested in `tests/` |
 | `signoff/` | the two configurations, the locked limits and the list of open items |
-| `doc/` | design review, design notes, crossings, trim sweep, the array's picture |
+| `doc/` | datasheet, design review, design notes, crossings, trim sweep, plots and the scripts that draw them |
 
