@@ -5,7 +5,7 @@ Beyond the three sign-off corners, every block's short benches were run once at 
 that the specification's ranges allow, with the drawn array extracted and the other blocks as
 schematics. The command was ``make crossings`` (``benches/crossings.py`` over
 ``benches/crossings.toml``), run on 2026-12-25 on the tree of the commit that adds this table, with
-the cells as they stand after the second attempt at the device voltages. It writes the same table, with
+the trim units of the array in columns of their own and the model and trim procedure in place. It writes the same table, with
 signoff's own verdict words, to ``build/crossings/table.md``.
 
 .. list-table:: Crossings
@@ -57,74 +57,81 @@ the sigma for the comparator offset).
      - ff_rc_high
    * - ``sampling_error``
      - LSB (at most 0.5)
-     - 0.0462
-     - 0.403
-     - 0.0446
-     - 0.35
-     - 0.178
+     - 0.0576072
+     - 0.384549
+     - 0.0545453
+     - 0.335345
+     - 0.191779
    * - ``comparator_noise``
      - mV rms (at most 0.6)
-     - 0.147
-     - 0.274
-     - 0.17
-     - 0.156
-     - 0.314
+     - 0.1473341
+     - 0.2741314
+     - 0.1695655
+     - 0.1558945
+     - 0.3140071
+   * - ``boundary_step``
+     - LSB (at most 0.3)
+     - 0.1138
+     - 0.0907
+     - 0.0951
+     - 0.1743
+     - 0.0838
    * - ``boundary_untrimmed``
      - LSB (no limit)
-     - 0.103
-     - 0.108
-     - 0.0991
-     - 0.198
-     - 0.0782
+     - 0.2092
+     - 0.2045
+     - 0.1648
+     - 0.2017
+     - 0.1552
    * - ``sampling_error_corners``
      - LSB (at most 0.5)
-     - 0.0462
-     - 0.403
-     - 0.0446
-     - 0.35
-     - 0.178
+     - 0.0576072
+     - 0.384549
+     - 0.0545453
+     - 0.335345
+     - 0.191779
    * - ``track_top_rails``
      - V (at most 0.2)
-     - 0.0083
+     - 0.0100396
      - 0
      - 0
      - 0
      - 0
    * - ``track_top_below_vss``
      - V (at most 0.05)
-     - 0.0083
+     - 0.0100396
      - 0
      - 0
      - 0
      - 0
    * - ``topsw_leak``
      - LSB (at most 0.1)
-     - 4.65e-06
-     - 0.0093
-     - 0.0145
-     - 4.65e-06
-     - 0.00656
+     - 4.65147e-06
+     - 0.0092954
+     - 0.0144547
+     - 4.65147e-06
+     - 0.00655874
    * - ``track_vmid``
      - V (at most 0.05)
-     - 0.0219
-     - 0.0232
-     - 0.0227
-     - 0.0166
-     - 0.0319
+     - 0.021878
+     - 0.0231654
+     - 0.022729
+     - 0.016625
+     - 0.0319417
    * - ``cmp_offset_sigma``
      - mV (no limit)
-     - 3.91
-     - 6.83
-     - 3.66
-     - 3.91
-     - 9.95
+     - 3.912871
+     - 6.83245
+     - 3.655294
+     - 3.909734
+     - 9.946811
    * - ``vmid_mismatch``
      - V (at most 0.05)
-     - 0.0121
-     - 0.0131
-     - 0.00885
-     - 0.0121
-     - 0.0122
+     - 0.0120607
+     - 0.0131302
+     - 0.00884853
+     - 0.0120607
+     - 0.0121983
    * - ``hold_window``
      - LSB (at most 2)
      - 0
@@ -134,11 +141,11 @@ the sigma for the comparator offset).
      - 0
    * - ``device_voltage``
      - V (at most 0.1)
-     - 0.195 (missed)
-     - 0.18 (missed)
-     - 0.179 (missed)
-     - 0.173 (missed)
-     - 0.233 (missed)
+     - 0.1947 (missed)
+     - 0.1794 (missed)
+     - 0.1792 (missed)
+     - 0.1738 (missed)
+     - 0.2329 (missed)
    * - ``convert_typ``
      - LSB (at most 2)
      - not run
@@ -148,6 +155,13 @@ the sigma for the comparator offset).
      - not run
    * - ``convert_corners``
      - LSB (at most 2)
+     - not run
+     - 1
+     - not run
+     - not run
+     - not run
+   * - ``model_agreement``
+     - LSB (at most 1)
      - not run
      - 1
      - not run
@@ -163,7 +177,7 @@ the sigma for the comparator offset).
    * - ``convert_lsb_rails``
      - V (at most 0.2)
      - not run
-     - 0.0945
+     - 0.1022
      - not run
      - not run
      - not run
@@ -177,7 +191,7 @@ the sigma for the comparator offset).
    * - ``convert_cut_lag``
      - ns (at most 2.5)
      - not run
-     - 1.25
+     - 1.246
      - not run
      - not run
      - not run
@@ -190,11 +204,11 @@ the sigma for the comparator offset).
      - not run
 
 Every row that holds at the three corners also holds at the crossings. The one row that misses is
-the one that misses at the corners too and is on the pending list: ``device_voltage``, 0.173 to
+the one that misses at the corners too and is on the pending list: ``device_voltage``, 0.174 to
 0.233 V over the supply at every crossing, set by the cut of ``sar_boot`` and by the plates that a
-switching group pushes past a rail (see the design notes). ``track_top_below_vss`` at ss_cold, which
-missed in the run before the plate drivers took the plates only once ``vg`` is low, now reads
-0.0083 V. The highest sampling error, 0.403 LSB at ff_lowv_hot, is within its 0.5 LSB. No block
-stopped working at a crossing, so no crossing was added as a row. ``weights`` and ``power`` were
-not run at the crossings, and ``boundary_step`` and ``model_agreement`` gave no value there, as at
-the corners, because the trim procedure and the model are not built yet.
+switching group pushes past a rail (see the design notes). The highest sampling error, 0.385 LSB at
+ff_lowv_hot, is within its 0.5 LSB. ``boundary`` ran the trim procedure on the model at each
+crossing, and the trimmed step is within 0.175 LSB everywhere. At ff_lowv_hot the model's codes of
+the eight levels differ from the transistors' by 1 LSB, at the row's limit, and every transistor
+code is within 1 LSB of ideal. No block stopped working at a crossing, so no crossing was added as a
+row. ``weights``, ``sndr`` and ``power`` were not run at the crossings.
