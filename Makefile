@@ -73,4 +73,5 @@ trim-sweep: build
 # The flow bench leaves its run in build/run/flow, and the picture is drawn from there.
 ctrl-picture: build
 	signoff sim signoff/stoat_sar.toml flow --out build/run/flow -j 1
-	$(PYTHON_EXE) flow/picture.py build/run/flow/spec/flow/tt doc/sar_ctrl_layout.png
+	$(PYTHON_EXE) layout/picture.py build/run/flow/spec/flow/tt/results/sky130hd/sar_ctrl/base/6_final.gds \
+		doc/sar_ctrl_layout.png 600

@@ -47,7 +47,7 @@ def read_values(path):
 def summary(points):
     """Least, typical (tt, or the median of the tt samples) and greatest of a row's values."""
     numbers = [value for _, value in points]
-    typical = [value for where, value in points if where.split()[0] == "tt"]
+    typical = [value for where, value in points if where.split()[0].rstrip(",") == "tt"]
     return min(numbers), statistics.median(typical) if typical else None, max(numbers)
 
 
@@ -68,7 +68,7 @@ def main():
         if row not in values:
             sys.exit(f"datasheet table: no values of row {row}")
         least, typical, greatest = summary(values[row])
-        where = sorted({where.split()[0] for where, _ in values[row]})
+        where = sorted({where.split()[0].rstrip(",") for where, _ in values[row]})
         lines += [f"   * - {parameter}", f"     - {number(least)}", f"     - {number(typical)}",
                   f"     - {number(greatest)}", f"     - {unit}", f"     - {source} ({', '.join(where)})"]
     (ROOT / "doc" / "datasheet_figures.rst").write_text("\n".join(lines) + "\n")

@@ -1,23 +1,22 @@
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
-
-WIDTH = 900
-HEIGHT = 900
 
 # GDS layer, fill colour, dither pattern
 LAYERS = [
+    ((67, 20), 0xb08050, 1),   # li1
     ((68, 20), 0x3060ff, 5),   # met1
     ((69, 20), 0xc040c0, 9),   # met2
     ((70, 20), 0x20a040, 2),   # met3
     ((89, 44), 0xe0a000, 3),   # capm
     ((71, 20), 0xd03020, 5),   # met4
+    ((72, 20), 0xe0a000, 3),   # met5
 ]
 
-if len(sys.argv) != 3:
-    sys.exit("usage: picture.py LAYOUT.gds OUT.png")
-source, target = sys.argv[1:]
+if len(sys.argv) not in (3, 4):
+    sys.exit("usage: picture.py LAYOUT.gds OUT.png [PIXELS]")
+source, target = sys.argv[1:3]
+size = int(sys.argv[3]) if len(sys.argv) == 4 else 900
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -34,7 +33,7 @@ for (layer, datatype), colour, pattern in LAYERS:
     properties.dither_pattern = pattern
     view.insert_layer(view.end_layers(), properties)
 view.zoom_fit()
-view.save_image(target, WIDTH, HEIGHT)
+view.save_image(target, size, size)
 
 layout = view.cellview(index).layout()
 box = layout.top_cell().dbbox()

@@ -1,0 +1,108 @@
+.. Written by doc/datasheet_table.py from the clean-clone .ci/run of 2026-12-25, 08:30 UTC. Edit the script, not this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 8 8 10 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Worst code error of the eight DC levels, after trim
+     - 0
+     - 0
+     - 0
+     - LSB
+     - whole macro on transistors, extracted array (ff_hot, ss_cold, tt)
+   * - Model code against the transistors, eight DC levels
+     - 0
+     - 0
+     - 0
+     - LSB
+     - model and transistors (ff_hot, ss_cold, tt)
+   * - SNDR, near-Nyquist sine at -0.5 dBFS, after trim, with mismatch
+     - 59.2
+     - 60
+     - 60.9
+     - dB
+     - model (ff_hot, ss_cold, tt)
+   * - SFDR of the same sine
+     - 69.7
+     - 76.1
+     - 80.1
+     - dB
+     - model (ff_hot, ss_cold, tt)
+   * - DNL at the trim procedure's code
+     - 0.172
+     - 0.172
+     - 0.265
+     - LSB
+     - model, nominal devices (ff_hot, ss_cold, tt)
+   * - 32-code boundary step error, trimmed
+     - 0.0843
+     - 0.0843
+     - 0.114
+     - LSB
+     - extracted array with drivers (ff_hot, ss_cold, tt)
+   * - 32-code boundary step error, trim code 8
+     - 0.0843
+     - 0.0843
+     - 0.21
+     - LSB
+     - extracted array with drivers (ff_hot, ss_cold, tt)
+   * - MSB-level INL with mismatch
+     - 0.0954
+     - 0.212
+     - 0.343
+     - LSB
+     - transistors, extracted array (ff_hot, ss_cold, tt)
+   * - Sampling error after a full-scale step through 1 kOhm
+     - 0.0576
+     - 0.108
+     - 0.279
+     - LSB
+     - transistors, extracted array (ff_hot, ss_cold, tt)
+   * - Comparator input-referred noise (estimate from .noise)
+     - 0.147
+     - 0.231
+     - 0.335
+     - mV rms
+     - schematic (ff_hot, ss_cold, tt)
+   * - Comparator offset, sigma of 8 samples
+     - 3.91
+     - 6.61
+     - 9.96
+     - mV
+     - schematic (ff_hot, ss_cold, tt)
+   * - Delay from the sampling instant to the plates cut
+     - 1.13
+     - 1.23
+     - 1.72
+     - ns
+     - whole macro (ff_hot, ss_cold, tt)
+   * - Code error for full-scale steps 1 ns and 5 ns after the sampling instant
+     - 0
+     - 0
+     - 0
+     - LSB
+     - whole macro (ff_hot, ss_cold, tt)
+   * - Analog power at 100 kS/s, reference excluded
+     - 2.03
+     - 2.03
+     - 2.03
+     - uW
+     - whole macro (tt)
+   * - Controller power from OpenSTA at the same run's activity
+     - 1.41
+     - 1.41
+     - 1.41
+     - uW
+     - synthesised controller (tt)
+   * - Largest device voltage over the supply (not met, limit 0.1 V)
+     - 0.195
+     - 0.199
+     - 0.233
+     - V
+     - whole macro (ff_hot, ss_cold, tt)

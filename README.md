@@ -63,113 +63,128 @@ nearest to 1 LSB.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-25
-(`signoff run` on both configurations, SIGNOFF PASS for `sar_dac` and SIGNOFF OPEN for
-`stoat_sar`), and matches that run's `spec/table.md`. Every bench that holds the DAC array
-simulates its extraction. The other blocks are schematics with junction areas and estimated wire
-loads. The model does not exist yet.
+Every figure below comes from one run of `.ci/run` on a clean clone, started at 08:30 UTC on
+2026-12-25 (`signoff run` on both configurations: SIGNOFF PASS for `sar_dac`, and SIGNOFF OPEN for
+`stoat_sar` on the one row of `signoff/pending`), and matches that run's `spec/table.md`. Every
+bench that holds the DAC array simulates its extraction. The other blocks are schematics with
+junction areas and estimated wire loads. The model's figures come from the model, fed by block runs
+at the same corner and sample. The datasheet (`doc/datasheet.rst`) gives the same run as min, typ
+and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| `convert_typ`: worst code error of the eight levels | 2 LSB | 1 |  |  | whole macro, transistors, drawn array |
-| `convert_corners`: the same at every corner | 2 LSB | 1 | 1 | 1 | whole macro, transistors, drawn array |
-| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.046 |  | transistors, drawn array |
+| `convert_typ`: worst code error of the eight levels, after trim | 2 LSB | 0 |  |  | whole macro, transistors, drawn array |
+| `convert_corners`: the same at every corner | 2 LSB | 0 | 0 | 0 | whole macro, transistors, drawn array |
+| `model_agreement`: model code against the transistors, eight levels | 1 LSB | 0 | 0 | 0 | model and whole macro |
+| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.058 |  | transistors, drawn array |
 | `comparator_noise` (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
 | `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.03 |  |  | whole macro, transistors, drawn array |
 | `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.03 (met) |  |  | whole macro, transistors, drawn array |
-| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.086 | 0.103 | 0.108 | drawn array with drivers, transistors |
+| `logic_power`, controller from OpenSTA (uW) | none (printed) | 1.41 |  |  | synthesised controller, the `power` run's activity |
+| `boundary_step`, trim code from the procedure (LSB) | 0.3 LSB | 0.084 | 0.114 | 0.101 | drawn array with drivers, transistors |
+| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.084 | 0.209 | 0.210 | drawn array with drivers, transistors |
+| trim code picked by the procedure | | 8 | 9 | 6 | model |
+| `model_dnl`: DNL at the procedure's code (LSB) | 0.5 LSB | 0.172 | 0.172 | 0.265 | model |
 | `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.011 | 0 | whole macro |
 | `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0 | 0.011 | 0 | whole macro |
-| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.11 | 0.106 | 0.116 | whole macro |
+| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.122 | 0.108 | 0.125 | whole macro |
 | `convert_hold`: codes at 0 V and VREF, full-scale steps 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.23 | 1.72 | 0.985 | whole macro |
+| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.23 | 1.72 | 1.13 | whole macro |
 | `hold_window`: steps with 2 ns edges 1 ns and 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `sampling_error_corners` (LSB) | 0.5 LSB | 0.123 | 0.046 | 0.297 | transistors, drawn array |
-| `track_top_rails` (V) | 0.2 V | 0 | 0.0083 | 0 | transistors, drawn array |
-| `track_top_below_vss` (V) | 0.05 V | 0 | 0.0083 | 0 | transistors, drawn array |
+| `sampling_error_corners` (LSB) | 0.5 LSB | 0.108 | 0.058 | 0.279 | transistors, drawn array |
+| `track_top_rails` (V) | 0.2 V | 0 | 0.010 | 0 | transistors, drawn array |
+| `track_top_below_vss` (V) | 0.05 V | 0 | 0.010 | 0 | transistors, drawn array |
 | `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.021 | 0.022 | 0.026 | transistors |
 | `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.00021 | 4.7e-06 | 0.0066 | sar_topsw |
-| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.196 | 0.195 | 0.233 | whole macro |
+| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.199 | 0.195 | 0.233 | whole macro |
 
-The rows from `convert_top_rails` on are the project's, and cover the cases of the design review.
-The converter's planted fault (the `dac_top` switch drawn at a tenth of its width) is caught by
-`sampling_error_corners` at every corner.
-Rows with 8 mismatch samples give the worst sample, or the sigma where so marked.
+The rows from `convert_top_rails` on, and `model_dnl`, are the project's and cover the cases of the
+design review. Rows with 8 mismatch samples give the worst sample, or the sigma where so marked.
 
-| Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.344 | 0.321 | 0.377 |
-| `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 |
-| `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 |
+| Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| `sndr`, near-Nyquist sine at -0.5 dBFS, after trim (dB) | at least 55 dB | 59.64 | 60.15 | 59.17 | model |
+| `sfdr`, the same sine (dB) | at least 70 dB (stretch) | 71.20 | 72.37 | 69.74 (one sample of 8 missed) | model |
+| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.314 | 0.292 | 0.343 | transistors, drawn array |
+| `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 | transistors |
+| `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 | schematic |
+
+The controller's rows run once, without corners:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| `logic_bench`: failed checks of the testbench around the model (14,632 checks) | 0 | 0 | Verilator |
+| `logic_reset`: outputs unknown after reset (975 checks) | 0 | 0 | Icarus |
+| `flow_violations`: routing, DRC, antenna, slew, capacitance and fanout | 0 | 0 | stock OpenROAD flow, sky130hd |
+| `slack_slow`: worst setup or hold slack, 5 % derate (ns) | at least 0 | 0.744 | OpenSTA, ss_n40C_1v60 |
+| `slack_fast`: the same at the fast corner (ns) | at least 0 | 0.105 | OpenSTA, ff_100C_1v95 |
 
 The array alone (`signoff/sar_dac.toml`, same run) ended SIGNOFF PASS: no DRC error in KLayout
 or Magic, LVS matched, and the extracted coupling from `dac_lsb` to `dac_top` beyond the bridge
-is 0.101 fF at every corner (row `lsb_top_coupling`, 0.3 fF at most). Its planted fault, the
-shield ring left out, is caught on that row.
+is 0.101 fF at every corner (row `lsb_top_coupling`, 0.3 fF at most).
 
-The same benches with the array's schematic in place of its extraction (`signoff sim
-signoff/stoat_sar.toml convert track boundary --schematic --corner tt,ss_cold,ff_hot`, run on the
-same commit outside CI), extracted / schematic. The schematic lacks the drawn wiring, and the
-bridge is sized for the extraction.
+Planted faults, each a patch applied to a copy, were caught in the same run: the `dac_top` switch
+drawn at a tenth of its width (`sampling_error_corners` at every corner), the array's shield ring
+left out (`lsb_top_coupling`), the LSB bit list with bits 0 and 1 swapped in the array's script
+(`model_dnl` at every corner) and the thermometer decoder's `<` written `<=` (`logic_bench`).
 
-| Row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `convert_corners` (LSB) | 1 / 1 | 1 / 0 | 1 / 1 |
-| `sampling_error_corners` (LSB) | 0.123 / 0.195 | 0.046 / 0.013 | 0.297 / 0.258 |
-| `boundary_untrimmed` (LSB) | 0.086 / 0.035 | 0.103 / 0.085 | 0.108 / 0.051 |
-| `convert_top_below_vss` (V) | 0 / 0 | 0.011 / 0.086 | 0 / 0 |
-| `track_top_below_vss` (V) | 0 / 0.0007 | 0.0083 / 0.087 | 0 / 0.011 |
+The eight levels at tt, from the same run (`convert`, tt). The trim procedure picked code 8 on the
+model. The first two conversions sample 0 V and VREF, and the input steps by full scale 5 ns after
+each of their sampling instants.
 
-The schematic array misses the rows on `dac_top` below ground at ss_cold, because without the
-drawn wiring on `dac_top` the first trial swings further.
+| Level | Vin (V) | Ideal | Code | Model |
+|---|---|---|---|---|
+| 0 V | 0.00000 | 0 | 0 | |
+| VREF | 1.80000 | 1023 | 1023 | |
+| 8 | 0.01494 | 8 | 8 | 8 |
+| 223 | 0.39287 | 223 | 223 | 223 |
+| 479 | 0.84287 | 479 | 479 | 479 |
+| 511 | 0.89912 | 511 | 511 | 511 |
+| 512 | 0.90088 | 512 | 512 | 512 |
+| 544 | 0.95713 | 544 | 544 | 544 |
+| 735 | 1.29287 | 735 | 735 | 735 |
+| 1015 | 1.78506 | 1015 | 1015 | 1015 |
 
-The eight levels at tt, trim code 8, from the same run (`convert`, tt). The first two conversions
-sample 0 V and VREF, and the input steps by full scale 5 ns after each of their sampling instants.
-
-| Level | Vin (V) | Ideal | Code |
-|---|---|---|---|
-| 0 V | 0.00000 | 0 | 0 |
-| VREF | 1.80000 | 1023 | 1023 |
-| 8 | 0.01494 | 8 | 8 |
-| 223 | 0.39287 | 223 | 223 |
-| 479 | 0.84287 | 479 | 479 |
-| 511 | 0.89912 | 511 | 511 |
-| 512 | 0.90088 | 512 | 512 |
-| 544 | 0.95713 | 544 | 544 |
-| 735 | 1.29287 | 735 | 735 |
-| 1015 | 1.78506 | 1015 | 1016 |
+Power at tt in the `power` run: 2.03 uW in the analog blocks, 0.57 uW from the reference, 0.19 uW in
+the kit buffers and delay cells of the controller interface, and 1.41 uW in the controller from
+OpenSTA at the run's switching activity (a synthesised netlist without clock tree or wiring). With
+the worst SNDR of 59.17 dB (ENOB 9.54), the Walden figure of merit is 27 fJ per conversion step from
+the analog power, and 54 fJ with the reference and the controller added.
 
 Not met, and listed in `signoff/pending` with its figures: `device_voltage` (a plate held at a
 rail is pushed about 0.2 V past it when a large group of plates switches, so two devices of each
 driver see about 2 V for a moment, and the kick of the cut lifts two nodes of `sar_boot` about
-0.2 V past VDDA; three attempts are recorded in the design notes). Not built yet: the model (`model_agreement`, `sndr`), the trim
-procedure (`boundary_step`), the logic bench, the reset test and the flow. The same `power` run gave
-0.58 uW from the reference and 0.19 uW in the kit buffers and delay cells of
-the controller interface, both outside the analog figure.
+0.2 V past VDDA; three attempts are recorded in the design notes). The pending list also holds two
+items of the project: the isolated p-wells of the sampling switches are not drawn, and the trim
+steps are uneven (the trim code moves the LSB segment non-monotonically, see the design notes and
+`doc/trim_sweep.rst`).
 
-Run time of each bench in that run, one thread a run, 8 cores. The whole `.ci/run` took
-11.7 minutes of wall time and about 75 core-minutes of simulation, the two planted
-faults included (about 4 core-minutes), so it fits the 120 minutes of a 2-core machine.
+Run time of each bench in that run, one thread a run, with every one of the 8 cores busy. The
+whole `.ci/run` took 14.6 minutes of wall time and about 94 core-minutes of simulation, the four
+planted faults included (about 7 core-minutes), so it fits the 120 minutes of a 2-core machine.
+Every bench's time-out is about twice its longest run here.
 
 | Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
-| `boundary` | 3 | 1.5 min | 4.6 |
+| `boundary` | 3 | 2.8 min | 7.3 |
 | `cmp_noise` | 3 | 0.0 min | 0.0 |
-| `cmp_offset` | 24 | 0.2 min | 3.8 |
-| `convert` | 3 | 6.4 min | 17.8 |
-| `hold` | 3 | 2.6 min | 7.3 |
-| `power` | 1 | 3.2 min | 3.2 |
-| `stress` | 3 | 1.9 min | 5.2 |
+| `cmp_offset` | 24 | 0.2 min | 3.4 |
+| `convert` | 3 | 4.2 min | 12.3 |
+| `flow` | 1 | 1.6 min | 1.6 |
+| `hold` | 3 | 1.5 min | 4.1 |
+| `logic` | 1 | 0.2 min | 0.2 |
+| `model` | 3 | 1.3 min | 3.4 |
+| `power` | 1 | 1.7 min | 1.7 |
+| `sndr` | 24 | 1.2 min | 26.0 |
+| `stress` | 3 | 1.4 min | 3.6 |
 | `topsw_leak` | 3 | 0.0 min | 0.0 |
-| `track` | 3 | 1.9 min | 5.3 |
+| `track` | 3 | 1.1 min | 3.1 |
 | `vmid` | 24 | 0.0 min | 0.2 |
-| `weights` | 24 | 1.1 min | 23.4 |
+| `weights` | 24 | 1.0 min | 20.5 |
+| faults (`track`, `model`, `logic`) | 7 | 1.2 min | 6.7 |
 
-In this run, with every core busy, a whole-macro `convert` run took 5.4 to 6.4 minutes a
-corner on one thread. Alone on a core it took 2.5 to 4.5 minutes (runs while designing), within
-the plan's 5 minutes. Every bench's time-out is about twice its time in a run with every core busy.
-A later clean-clone run, after the whole-macro benches came to share one transient, gave the same
-figures in 7.9 minutes of wall time on the same machine with nothing else running.
+A whole-macro `convert` run (block runs, trim procedure, transistors and the model) took 4.1 to
+4.2 minutes a corner, within the plan's 5 minutes.
 
 ## Building and testing
 
