@@ -29,12 +29,13 @@ module stoat_sar_model (
   real noise_rms;         // input-referred noise of one decision
 
   real temp_c;            // temperature of the kT/C noise
-  bit  noise_on;
-  longint unsigned state; // noise generator
+  bit  noise_on = 1'b0;
+  longint unsigned state = 64'h9e3779b97f4a7c15; // noise generator
+  bit  loaded = 1'b0;
 
   // CONTROLLER
   logic        rst;
-  logic        cmp;
+  logic        cmp = 1'b0;
   logic [30:0] bm;
   logic [4:0]  bl;
 
@@ -70,12 +71,8 @@ module stoat_sar_model (
     temp_c = 25.0;
   endtask
 
-  initial begin
-    nominal();
-    noise_on = 0;
-    state = 64'h9e3779b97f4a7c15;
-    cmp = 1'b0;
-  end
+  // A tester may load its parameters before or after this block runs, so it leaves them alone then.
+  initial if (!loaded) nominal();
 
   // PARAMETER FILE
   // One "name value" pair a line, with the names above and an index for the arrays (c_unit7). Every name
@@ -84,6 +81,8 @@ module stoat_sar_model (
     integer fd, count, index;
     string name;
     real value;
+    nominal();
+    loaded = 1'b1;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %s", path);
     while (!$feof(fd)) begin
@@ -142,13 +141,13 @@ module stoat_sar_model (
   // SAMPLED CHARGE
   // At the sampling instant (rst falling) the MSB units and the sample-only unit hold vin on their plates,
   // and dac_top and cmp_ref are frozen at vmid with the kT/C noise of their switches.
-  real vmid, frozen, sampled, cmp_ref, dac_top;
+  real vmid, frozen, held, cmp_ref, dac_top;
 
   always @(negedge rst) begin
     vmid = vref / 2.0;
     frozen = vmid + gaussian(ktc(c_track));
     cmp_ref = vmid + gaussian(ktc(c_hold));
-    sampled = vin;
+    held = vin;
   end
 
   // TRIAL LEVEL
@@ -158,8 +157,8 @@ module stoat_sar_model (
   //   dac_top = frozen + (sum(Cu_i (VREF bm_i - vin)) - Cs vin + ratio sum(Cb_j VREF bl_j)) / C_top
   task automatic settle();
     real charge, lsb_charge;
-    charge = -c_sample * sampled;
-    foreach (c_unit[i]) charge += c_unit[i] * ((bm[i] ? vref : 0.0) - sampled);
+    charge = -c_sample * held;
+    foreach (c_unit[i]) charge += c_unit[i] * ((bm[i] ? vref : 0.0) - held);
     lsb_charge = 0.0;
     foreach (c_bit[j]) if (bl[j]) lsb_charge += c_bit[j] * vref;
     dac_top = frozen + (charge + bridge_ratio[trim] * lsb_charge) / c_top;
