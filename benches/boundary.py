@@ -93,24 +93,24 @@ wrdata {run_name}.txt v(xana.dac_top)
 # TRIM
 # A trim sweep sets the code with --at trim=N. Otherwise the production procedure picks it on the model,
 # whose parameters come from the block runs of this corner.
-if "SIGNOFF_TRIM" in os.environ:
+sweep = "SIGNOFF_TRIM" in os.environ
+if sweep:
     trim_code = int(float(os.environ["SIGNOFF_TRIM"]))
     if not 0 <= trim_code <= 15:
         sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
-    source = "set by the sweep"
 else:
     trim_code, _ = trim_search(corner, model_parameters(corner))
-    source = "from the trim procedure on the model"
 
 # The untrimmed array is run as well unless the code is the untrimmed one or a sweep runs every code.
 step_list = array_steps(trim_code, "boundary")
 if trim_code == NOMINAL_TRIM:
     untrimmed = step_list
-elif source == "set by the sweep":
+elif sweep:
     untrimmed = None
 else:
     untrimmed = array_steps(NOMINAL_TRIM, "untrimmed")
 
+source = "set by the sweep" if sweep else "from the trim procedure on the model"
 print(f"Trim code {trim_code} {source}, corner {corner.name}")
 print("boundary  step (LSB)")
 for k, step in enumerate(step_list, start=1):

@@ -2,13 +2,12 @@ import sys
 
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from model_runs import level_codes, model_parameters, trim_search
-from measure.codes import errors, ideal_code, read_codes
+from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs, read_codes
 from measure.timing import lags
 from measure.waveform import MeasureError, column, crossings, read_table
 
 PERIOD = 1 / 1.2e6
 CONVERSION = 12 * PERIOD
-LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]
 EDGE = 20e-9
 STEP_DELAY = 5e-9  # input moves this long after each sampling instant
 
@@ -27,7 +26,7 @@ trim_code, model_step_error = trim_search(corner, params)
 # so the first two changes are full-scale steps right after a sampling instant, one up and one down.
 release = 0.5 * PERIOD
 first_sample = 2 * PERIOD
-inputs = [0.0, vdd] + [vdd * (c + 0.5) / 1024 for c in LEVELS]
+inputs = [0.0, vdd] + level_inputs(vdd)
 points = [(0.0, inputs[0])]
 for index in range(1, len(inputs)):
     start = first_sample + (index - 1) * CONVERSION + STEP_DELAY
@@ -74,15 +73,16 @@ except MeasureError as problem:
 
 print(f"Trim code {trim_code} from the trim procedure on the model, corner {corner.name}")
 print(f"{'level':>8} {'vin (V)':>9} {'ideal':>6} {'code':>6} {'error':>6} {'model':>6}")
-for label, volts, ideal, code, wrong, model in zip(["0 V", "VREF", *map(str, LEVELS)], inputs, ideals, codes, error,
-                                                   ["", "", *map(str, model_codes)]):
+labels = ["0 V", "VREF", *map(str, DC_LEVELS)]
+models = ["", "", *map(str, model_codes)]
+for label, volts, ideal, code, wrong, model in zip(labels, inputs, ideals, codes, error, models):
     print(f"{label:>8} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d} {model:>6}")
 print(f"trim_code = {trim_code}")
 print(f"model_step_err_lsb = {model_step_error:.4f}")
 print(f"model_diff_lsb = {max(abs(value) for value in model_diff)}")
 print(f"max_err_lsb = {max(abs(value) for value in error[2:])}")
 print(f"hold_err_lsb = {max(abs(value) for value in error[:2])}")
-for level, code in zip(LEVELS, codes[2:]):
+for level, code in zip(DC_LEVELS, codes[2:]):
     print(f"code_{level} = {code}")
 print(f"top_past_rail_v = {max(max(top) - vdd, -min(top), 0):.4f}")
 print(f"top_below_vss_v = {max(0, -min(top)):.4f}")

@@ -2,16 +2,14 @@ import sys
 
 from simulate import Corner
 from model_runs import level_codes, model_parameters, trim_search
-from measure.codes import errors, ideal_code
+from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs
 from measure.histogram import linearity, read_histogram
 from measure.waveform import MeasureError
-
-LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]
 
 corner = Corner()
 params = model_parameters(corner)
 trim_code, step_error = trim_search(corner, params)
-inputs = [corner.vdd * (c + 0.5) / 1024 for c in LEVELS]
+inputs = level_inputs(corner.vdd)
 codes = level_codes(corner, params, trim_code, inputs)
 
 try:
@@ -24,7 +22,7 @@ except MeasureError as problem:
 print(f"Model at corner {corner.name}, trim code {trim_code} from the trim procedure (noise on for the histograms, "
       f"off for the levels)")
 print(f"{'level':>6} {'code':>6} {'error':>6}")
-for level, code, wrong in zip(LEVELS, codes, error):
+for level, code, wrong in zip(DC_LEVELS, codes, error):
     print(f"{level:6d} {code:6d} {wrong:6d}")
 print(f"trim_code = {trim_code}")
 print(f"step_err_lsb = {step_error:.4f}")

@@ -44,8 +44,8 @@ def block_results(corner):
     except MeasureError as problem:
         sys.exit(f"block runs: {problem}")
     return BlockResults(units=weights.units, bits=weights.bits, segments=weights.segments,
-                        bridge_ratio=weights.bridge_ratio, gain=weights.gain, offset_mv=offset_mv, noise_mv=noise_mv, top_uv=top_uv, hold_uv=hold_uv,
-                        temp_c=corner.temp)
+                        bridge_ratio=weights.bridge_ratio, gain=weights.gain, offset_mv=offset_mv, noise_mv=noise_mv,
+                        top_uv=top_uv, hold_uv=hold_uv, temp_c=corner.temp)
 
 
 def model_parameters(corner):

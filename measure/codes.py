@@ -3,12 +3,18 @@ import math
 from .waveform import MeasureError, column, crossings, value_at
 
 BITS = 10
+DC_LEVELS = [8, 223, 479, 511, 512, 544, 735, 1015]  # code centres that the converter is held to
 
 
 def ideal_code(vin, vref):
     if vref <= 0:
         raise MeasureError("the reference must be positive")
     return min(max(math.floor(vin * 2 ** BITS / vref), 0), 2 ** BITS - 1)
+
+
+def level_inputs(vref):
+    """The inputs at the centres of the DC levels' codes."""
+    return [vref * (code + 0.5) / 2 ** BITS for code in DC_LEVELS]
 
 
 def level(volts, vdd):

@@ -20,16 +20,6 @@ def in_lsb(volts, gain, vref):
     return CODES * volts / (gain * vref)
 
 
-def trim_weight(delta, lsb_before, vref):
-    """A trim plate switched from dac_lsb to VSS acts as a plate stepped from the old dac_lsb voltage to 0 V.
-
-    Returns the dac_top step that a full VREF swing of that plate would give.
-    """
-    if abs(lsb_before) < 0.05 * vref:
-        raise MeasureError(f"dac_lsb at {lsb_before:.4f} V is too close to VSS to weigh a trim plate")
-    return -delta * vref / lsb_before
-
-
 def bridge_coupling(top_steps, lsb_steps):
     """dac_top step per dac_lsb step for plates on the LSB side, from the sums of many steps.
 
@@ -77,15 +67,6 @@ def boundary_steps(units, bits):
 
 def step_error(units, bits):
     return worst_step_error(boundary_steps(units, bits))
-
-
-def trim_step(units, bits_low, bits_high, code_low, code_high):
-    """Mean move of the boundary steps for one trim code between two trim codes."""
-    if code_high == code_low:
-        raise MeasureError("the two trim codes are equal")
-    low = boundary_steps(units, bits_low)
-    high = boundary_steps(units, bits_high)
-    return (sum(high) / len(high) - sum(low) / len(low)) / (code_high - code_low)
 
 
 def sample_unit(units):

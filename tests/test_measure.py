@@ -14,6 +14,12 @@ class CodeTests(unittest.TestCase):
         self.assertEqual(codes.ideal_code(1.8, 1.8), 1023)
         self.assertEqual(codes.ideal_code(-0.01, 1.8), 0)
 
+    def test_level_inputs_are_code_centres(self):
+        inputs = codes.level_inputs(1.8)
+        self.assertAlmostEqual(inputs[0], 1.8 * 8.5 / 1024, places=12)
+        self.assertAlmostEqual(inputs[-1], 1.8 * 1015.5 / 1024, places=12)
+        self.assertEqual([codes.ideal_code(volts, 1.8) for volts in inputs], codes.DC_LEVELS)
+
     def test_reads_codes_at_valid(self):
         table = read_table(CASES / "codes_two.txt")
         self.assertEqual(codes.read_codes(table, 1.8), [5, 1018])

@@ -28,12 +28,6 @@ class ArithmeticTests(unittest.TestCase):
     def test_unit_in_lsb(self):
         self.assertAlmostEqual(weights.in_lsb(0.9 * 1.8 / 32, 0.9, 1.8), 32)
 
-    def test_trim_weight(self):
-        # switching a plate in at 0.9 V on dac_lsb pulls dac_top down by half its full-swing weight
-        self.assertAlmostEqual(weights.trim_weight(-0.001, 0.9, 1.8), 0.002)
-        with self.assertRaises(MeasureError):
-            weights.trim_weight(-0.001, 0.01, 1.8)
-
     def test_inl_of_one_wide_unit(self):
         units = [32.0] * 31
         units[0] = 33.0
@@ -71,14 +65,6 @@ class ArithmeticTests(unittest.TestCase):
         units[3], units[20] = 31.3, 32.4
         self.assertAlmostEqual(weights.step_error(units, IDEAL_BITS), 0.7)
         self.assertAlmostEqual(weights.boundary_steps(units, IDEAL_BITS)[20], 1.4)
-
-    def test_trim_step(self):
-        low = [bit * 32.8 / 31 for bit in IDEAL_BITS]
-        high = [bit * 29.2 / 31 for bit in IDEAL_BITS]
-        self.assertAlmostEqual(weights.trim_step([32.0] * 31, low, high, 0, 15), 0.24)
-        self.assertAlmostEqual(weights.trim_step([32.0] * 31, high, low, 0, 15), -0.24)
-        with self.assertRaises(MeasureError):
-            weights.trim_step([32.0] * 31, low, high, 8, 8)
 
     def test_bridge_coupling(self):
         self.assertAlmostEqual(weights.bridge_coupling([0.003, 0.0011, -0.002], [0.1, 0.05, -0.08]), 0.0021 / 0.07)
