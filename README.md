@@ -162,7 +162,9 @@ steps are uneven (the trim code moves the LSB segment non-monotonically, see the
 Run time of each bench in that run, one thread a run, with every one of the 8 cores busy. The
 whole `.ci/run` took 14.6 minutes of wall time and about 94 core-minutes of simulation, the four
 planted faults included (about 7 core-minutes), so it fits the 120 minutes of a 2-core machine.
-Every bench's time-out is about twice its longest run here.
+A later clean-clone run on a busier machine gave the same figures in 19.2 minutes, with the longest
+runs about 20 to 50 % slower (`convert` 5.1 minutes, `boundary` 3.2, `hold` 2.3). Every bench's
+time-out is about twice its longest run in that slower run.
 
 | Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
