@@ -3,7 +3,7 @@ import sys
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from model_runs import level_codes, model_parameters, trim_search
 from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs, read_codes
-from measure.timing import lags
+from measure.timing import lags, report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, crossings, read_table
 
 PERIOD = 1 / 1.2e6
@@ -38,7 +38,7 @@ code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
 trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
 saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.xana.dac_lsb)", "v(xdut.rst)",
-         "v(xdut.smp)", "v(xdut.xana.vg)"]
+         "v(xdut.smp)", "v(xdut.xana.vg)", "v(vin)"]
 
 deck = f"""* stoat_sar conversion of DC levels
 {deck_head(corner)}
@@ -68,6 +68,7 @@ try:
         if not later:
             raise MeasureError(f"vg stays high after the sampling instant at {instant:g} s")
         cut_lags.append(later[0] - instant)
+    vgs = sampling_vgs(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"), vdd / 2)
 except MeasureError as problem:
     sys.exit(f"convert: {problem}")
 
@@ -91,4 +92,5 @@ print(f"lsb_past_rail_v = {max(max(lsb) - vdd, -min(lsb), 0):.4f}")
 print(f"smp_lag_ns = {min(smp_lags) * 1e9:.3f}")
 print(f"smp_lag_max_ns = {max(smp_lags) * 1e9:.3f}")
 print(f"cut_lag_max_ns = {max(cut_lags) * 1e9:.3f}")
+print(report_vgs(vgs, vdd))
 print(f"dac_top spans {min(top):.4f} to {max(top):.4f} V and dac_lsb {min(lsb):.4f} to {max(lsb):.4f} V")

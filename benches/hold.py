@@ -2,6 +2,7 @@ import sys
 
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from measure.codes import errors, ideal_code, read_codes
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, crossings, read_table
 
 PERIOD = 1 / 1.2e6
@@ -30,7 +31,8 @@ stop = first_sample + len(inputs) * CONVERSION + PERIOD
 pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.rst)"]
+saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.rst)",
+         "v(xdut.xana.vg)", "v(vin)"]
 
 deck = f"""* stoat_sar codes with full-scale steps just after sampling
 {deck_head(corner)}
@@ -52,6 +54,7 @@ try:
     if len(instants) < len(inputs):
         raise MeasureError(f"{len(instants)} sampling instants for {len(inputs)} conversions")
     top = column(table, "v(xdut.xana.dac_top)")
+    vgs = sampling_vgs(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"), vdd / 2)
 except MeasureError as problem:
     sys.exit(f"hold: {problem}")
 
@@ -61,3 +64,4 @@ for volts, start, instant, code, wrong in zip(inputs, starts, instants, codes, e
     print(f"{volts:8.3f} {'down' if volts > 0 else 'up':>5} {(start - instant) * 1e9:10.2f} {code:5d} {wrong:6d}")
 print(f"dac_top spans {min(top):.4f} to {max(top):.4f} V")
 print(f"err_lsb = {max(abs(value) for value in error)}")
+print(report_vgs(vgs, vdd))

@@ -1,10 +1,12 @@
+import math
 import sys
 from pathlib import Path
 
 from simulate import ROOT, Corner, deck_head, macro_drive, macro_transient, run
 from measure.stress import (device_stress, instance_nodes, logical_lines, over_supply, parse_subckt, saved_nodes,
                             split_instance, worst_stress)
-from measure.waveform import MeasureError, read_table
+from measure.timing import report_vgs, sampling_vgs
+from measure.waveform import MeasureError, column, read_table
 
 PERIOD = 1 / 1.2e6
 CONVERSION = 12 * PERIOD
@@ -76,6 +78,8 @@ try:
     table = read_table(corner.folder / "stress.txt")
     volts, device, pair, when = worst_stress(table, devices, start=RELEASE)
     ranked = sorted(((*device_stress(table, each, RELEASE), each[0]) for each in devices), reverse=True)
+    vgs = sampling_vgs(table["time"], column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"),
+                       vdd / 2)
 except MeasureError as problem:
     sys.exit(f"stress: {problem}")
 
@@ -85,3 +89,28 @@ for each_volts, each_pair, each_when, each_name in ranked[:10]:
 print(f"largest_v = {volts:.4f}")
 print(f"largest at {device}, {pair}, {when * 1e6:.4f} us")
 print(f"over_supply_v = {over_supply(volts, vdd):.4f}")
+print(report_vgs(vgs, vdd))
+
+# WELL JUNCTIONS
+# The isolated p-wells sit in a deep n-well at vdda. Their diodes are drawn in the schematics but left out of
+# the netlist (see the design notes on the kit's well diodes), so the forward current is worked out here from
+# the kit's pw2dn parameters: js 1.4693e-17 A per square um, jsw 7.41e-18 A per um, n 1.0791, eg 1.17 eV,
+# xti 3, measured at 30 C.
+WELLS = {"xdut.xana.vin_s": (10 + 32 * 9, 14 + 32 * 12), "xdut.xana.xboot.cap_bot": (24, 20)}
+kelvin, reference = corner.temp + 273.15, 30 + 273.15
+thermal = 8.617333e-5 * kelvin
+scale = (kelvin / reference) ** (3 / 1.0791) * math.exp((kelvin / reference - 1) * 1.17 / (1.0791 * thermal))
+worst_forward, worst_current, worst_well = -vdd, 0.0, None
+try:
+    supply = column(table, "v(vdda)")
+    for node, (area, perimeter) in WELLS.items():
+        well = column(table, f"v({node})")
+        forward = max(w - s for w, s, t in zip(well, supply, table["time"]) if t >= RELEASE)
+        current = (1.4693e-17 * area + 7.41e-18 * perimeter) * scale * (math.exp(forward / (1.0791 * thermal)) - 1)
+        print(f"well {node}: {area} square um, {perimeter} um, {forward:.4f} V forward at worst, {current:.3g} A")
+        if forward > worst_forward:
+            worst_forward, worst_current, worst_well = forward, current, node
+except MeasureError as problem:
+    sys.exit(f"stress: {problem}")
+print(f"well_forward_v = {worst_forward:.4f}")
+print(f"well_current_a = {max(worst_current, 0.0):.3g}")
