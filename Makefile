@@ -12,18 +12,19 @@ XSCHEM := HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -x -q -n -s \
 .PHONY: all build netlist layout picture test unit clean
 
 all: build
-	signoff sim signoff/stoat_sar.toml convert --corner tt --out build/run/make -j 1 || true
-	@sed -n '/^Trim code/,/^max_err_lsb/p' build/run/make/spec/convert/tt/command.log
-	@grep -q '^max_err_lsb' build/run/make/spec/convert/tt/command.log
+	@python3 benches/convert_progress.py
 
 build: netlist cosim model layout
 
 netlist: $(NETLISTS)
 
+# xschem's own output goes to a log beside the netlist, shown only when no netlist comes out
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/xhome/.xschem
-	$(XSCHEM) -o build/netlist $<
-	@test -s $@
+	@echo "xschem: $@"
+	@rm -f $@
+	@$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1 < /dev/null; \
+	if [ ! -s $@ ]; then tail -n 20 build/netlist/$*.log; echo "xschem wrote no $@ (log: build/netlist/$*.log)" >&2; exit 1; fi
 
 cells/sar_dac.sch: cells/sar_dac.py
 	python3 $<
@@ -36,12 +37,15 @@ layout: $(LAYOUT)
 
 # Magic exits 0 after a Tcl error, hence the checks on what it writes
 $(LAYOUT): layout/sar_dac.tcl cells/sar_dac.py
-	rm -rf build/layout
-	mkdir -p build/layout
-	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
-	@grep '^CENTROID' build/layout/magic.log
-	test -s $@
-	grep -q 'cap_mim_m3_1' build/layout/bridge_alone.spice
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@echo "magic: $@"
+	@$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null; \
+	if [ ! -s $@ ] || ! grep -q 'cap_mim_m3_1' build/layout/bridge_alone.spice 2>/dev/null; then \
+		tail -n 20 build/layout/magic.log; echo "magic did not draw the array (log: build/layout/magic.log)" >&2; exit 1; fi
+	@awk '/^CENTROID/ { count++; for (field = 4; field <= 6; field += 2) if ($$field ^ 2 > worst ^ 2) worst = $$field } \
+		END { if (!count) exit 1; printf "magic: %d centroids, largest offset %.3f um\n", count, worst < 0 ? -worst : worst }' \
+		build/layout/magic.log || { echo "magic printed no centroid (log: build/layout/magic.log)" >&2; exit 1; }
 
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $< doc/sar_dac_layout.png

@@ -7,7 +7,8 @@ MODEL_TESTER := build/model/sar_tester
 model: $(MODEL_TESTER)
 
 $(MODEL_TESTER): $(MODEL_SOURCES) model/model.mk
-	rm -rf build/model
-	verilator --binary --timing -O2 --timescale 1ns/1ps --top-module sar_tester \
+	@rm -rf build/model
+	@echo "verilator: $@"
+	@verilator --binary --timing -O2 --timescale 1ns/1ps --top-module sar_tester \
 		--Mdir build/model -o sar_tester $(MODEL_SOURCES) > build/model.log 2>&1 || (cat build/model.log; exit 1)
-	test -x $@
+	@test -x $@ || { echo "verilator built no $@ (log: build/model.log)" >&2; exit 1; }

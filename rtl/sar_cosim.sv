@@ -26,4 +26,12 @@ module sar_cosim (
     .valid (dout[0])
   );
 
+  // RESULT LOG
+  // Each result is written to ngspice's output as it is decided and flushed at once, so that a long run
+  // can be followed. The line has no '=' because signoff reads "name = number" lines of a deck's output.
+  always @(posedge dout[0]) begin
+    $display("sar_cosim: result %0d", dout[10:1]);
+    $fflush;
+  end
+
 endmodule

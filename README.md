@@ -197,9 +197,10 @@ failed only on the items of `signoff/pending`, which it prints.
 On a fresh machine two commands do all the set-up:
 
 - `make` netlists the schematics with xschem, builds the controller for ngspice and the model's
-  tester with Verilator, draws the DAC array with Magic, trims the part on the model, converts the
-  eight DC levels at typical on transistors and prints each code beside the ideal one and the
-  model's.
+  tester with Verilator, draws the DAC array with Magic, trims the part on the model and converts
+  the eight DC levels at typical on transistors. It prints one line for each product, a line for
+  each conversion as the controller decides it, and last a line with the eight codes. It fails if
+  any product or code is missing.
 - `make test` runs the measurement unit tests and then `signoff run` on every configuration in
   `signoff/` (`stoat_sar.toml` for the converter, `sar_dac.toml` for the drawn array's DRC, LVS,
   extraction and coupling). `.ci/run` calls it.
@@ -214,9 +215,23 @@ Runs outside CI, whose results are kept in `doc/`:
 - `python3 doc/plots.py` draws the datasheet's curves from the last `signoff run` (it needs
   matplotlib), and `python3 doc/datasheet_table.py --name RUN` writes its parameter table.
 
+The tools write their own output to logs under `build/`: `build/netlist/CELL.log` for xschem,
+`build/cosim/vlnggen.log`, `build/model.log`, `build/layout/magic.log`, and `build/run/make.log`
+with the `convert` run in `build/run/make/spec/convert/tt/`. A failed step prints the end of its log.
+The conversion lines come from the co-simulated controller, whose wrapper (`rtl/sar_cosim.sv`)
+writes "sar_cosim: result N" to ngspice's log at every `valid` and flushes it, so they appear while
+the transient runs. The first `make` on a fresh clone takes about 5 minutes, most of it the `convert` run.
+
+Only the DAC array, `sar_dac`, is drawn so far. It is the one cell with a `layout` key in
+`signoff/stoat_sar.toml`, so every bench extracts it from `build/layout/sar_dac.gds`. The other
+blocks have no layout key yet, so signoff simulates their schematic netlists with junction areas
+and estimated wire loads, and says so in its lines ("met on the schematic", "Schematic of
+sar_boot, ..."). Such a line is not a sign-off of those blocks' layouts.
+
 The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim and the
 model, Icarus Verilog for the reset test, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
-under `$FLOW_HOME`, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
+under `$FLOW_HOME`, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `.ci/run`
+stops before building if any of them is missing, or if Yosys lacks the slang front end.
 
 ## Layout of the repository
 
