@@ -220,13 +220,15 @@ The tools write their own output to logs under `build/`: `build/netlist/CELL.log
 with the `convert` run in `build/run/make/spec/convert/tt/`. A failed step prints the end of its log.
 The conversion lines come from the co-simulated controller, whose wrapper (`rtl/sar_cosim.sv`)
 writes "sar_cosim: result N" to ngspice's log at every `valid` and flushes it, so they appear while
-the transient runs. The first `make` on a fresh clone takes about 5 minutes, most of it the `convert` run.
+the transient runs. `make clean && make` took 4.7 minutes on this machine with other runs sharing
+it, about 0.5 minutes for the build and 4.2 for the `convert` run.
 
 Only the DAC array, `sar_dac`, is drawn so far. It is the one cell with a `layout` key in
 `signoff/stoat_sar.toml`, so every bench extracts it from `build/layout/sar_dac.gds`. The other
-blocks have no layout key yet, so signoff simulates their schematic netlists with junction areas
-and estimated wire loads, and says so in its lines ("met on the schematic", "Schematic of
-sar_boot, ..."). Such a line is not a sign-off of those blocks' layouts.
+blocks, and the kit's logic cells of the controller interface, have no layout key yet, so signoff
+simulates their schematic netlists with junction areas and estimated wire loads, and says so in
+its lines ("met on the schematic", "Schematic of sar_boot, ..."). Such a line is not a sign-off of
+those blocks' layouts.
 
 The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim and the
 model, Icarus Verilog for the reset test, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
