@@ -66,13 +66,16 @@ include model/model.mk
 
 # RUNS OUTSIDE CI
 # Each writes its table to build/, which doc/ quotes with the date and the command.
-.PHONY: crossings trim-sweep ctrl-picture
+.PHONY: crossings trim-sweep slow-input ctrl-picture
 
 crossings: build
 	python3 benches/crossings.py --cores $(shell nproc)
 
 trim-sweep: build
 	python3 benches/trim_sweep.py --cores $(shell nproc)
+
+slow-input: build
+	python3 benches/slow_input.py
 
 # The flow bench leaves its run in build/run/flow, and the picture is drawn from there.
 ctrl-picture: build

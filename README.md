@@ -210,6 +210,9 @@ Runs outside CI, whose results are kept in `doc/`:
 - `make crossings` runs the block benches at the crossings of the supply, temperature and
   passive ranges beyond the three corners, and `convert` at fast and hot with a low supply.
 - `make trim-sweep` runs `boundary` at trim codes 0 to 15 at every corner.
+- `make slow-input` converts a slowly moving input around codes 259.5 and 511.5, inputs 0.1 V
+  beyond each rail and a level after them, at every corner, and prints the sampling switch's gate
+  drive at each sampling instant (`doc/slow_input.rst`).
 - `make picture` draws `doc/sar_dac_layout.png` with KLayout, and `make ctrl-picture` runs the
   flow and draws `doc/sar_ctrl_layout.png`.
 - `python3 doc/plots.py` draws the datasheet's curves from the last `signoff run` (it needs
