@@ -197,9 +197,10 @@ failed only on the items of `signoff/pending`, which it prints.
 On a fresh machine two commands do all the set-up:
 
 - `make` netlists the schematics with xschem, builds the controller for ngspice and the model's
-  tester with Verilator, draws the DAC array with Magic, trims the part on the model, converts the
-  eight DC levels at typical on transistors and prints each code beside the ideal one and the
-  model's.
+  tester with Verilator, draws the DAC array with Magic, trims the part on the model and converts
+  the eight DC levels at typical on transistors. It prints one line for each product, a line for
+  each conversion as the controller decides it, and last a line with the eight codes. It fails if
+  any product or code is missing.
 - `make test` runs the measurement unit tests and then `signoff run` on every configuration in
   `signoff/` (`stoat_sar.toml` for the converter, `sar_dac.toml` for the drawn array's DRC, LVS,
   extraction and coupling). `.ci/run` calls it.
@@ -209,14 +210,33 @@ Runs outside CI, whose results are kept in `doc/`:
 - `make crossings` runs the block benches at the crossings of the supply, temperature and
   passive ranges beyond the three corners, and `convert` at fast and hot with a low supply.
 - `make trim-sweep` runs `boundary` at trim codes 0 to 15 at every corner.
+- `make slow-input` converts a slowly moving input around codes 259.5 and 511.5, inputs 0.1 V
+  beyond each rail and a level after them, at every corner, and prints the sampling switch's gate
+  drive at each sampling instant (`doc/slow_input.rst`).
 - `make picture` draws `doc/sar_dac_layout.png` with KLayout, and `make ctrl-picture` runs the
   flow and draws `doc/sar_ctrl_layout.png`.
 - `python3 doc/plots.py` draws the datasheet's curves from the last `signoff run` (it needs
   matplotlib), and `python3 doc/datasheet_table.py --name RUN` writes its parameter table.
 
+The tools write their own output to logs under `build/`: `build/netlist/CELL.log` for xschem,
+`build/cosim/vlnggen.log`, `build/model.log`, `build/layout/magic.log`, and `build/run/make.log`
+with the `convert` run in `build/run/make/spec/convert/tt/`. A failed step prints the end of its log.
+The conversion lines come from the co-simulated controller, whose wrapper (`rtl/sar_cosim.sv`)
+writes "sar_cosim: result N" to ngspice's log at every `valid` and flushes it, so they appear while
+the transient runs. `make clean && make` took 4.7 minutes on this machine with other runs sharing
+it, about 0.5 minutes for the build and 4.2 for the `convert` run.
+
+Only the DAC array, `sar_dac`, is drawn so far. It is the one cell with a `layout` key in
+`signoff/stoat_sar.toml`, so every bench extracts it from `build/layout/sar_dac.gds`. The other
+blocks, and the kit's logic cells of the controller interface, have no layout key yet, so signoff
+simulates their schematic netlists with junction areas and estimated wire loads, and says so in
+its lines ("met on the schematic", "Schematic of sar_boot, ..."). Such a line is not a sign-off of
+those blocks' layouts.
+
 The tools are those of this machine's image: xschem, ngspice 45 with Verilator for d_cosim and the
 model, Icarus Verilog for the reset test, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts
-under `$FLOW_HOME`, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`.
+under `$FLOW_HOME`, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. `.ci/run`
+stops before building if any of them is missing, or if Yosys lacks the slang front end.
 
 ## Layout of the repository
 
