@@ -27,6 +27,8 @@ xdut vin vref vdda vddd 0 ibias clk rst_n trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid stoat_sar
 
 .save i(vvdda) i(vvddd) i(vvref)
+* Sampling switch drive at the sampling instants
+.save vin xdut.xana.vg xdut.rst
 * Controller pins at the bridges, for the switching activity of the logic power.
 .save clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28 xdut.pre_bm27
 + xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21 xdut.pre_bm20
@@ -43,6 +45,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt i(vvdda) i(vvddd) i(vvref)
+wrdata sampling.txt vin xdut.xana.vg xdut.rst
 wrdata activity.txt clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28
 + xdut.pre_bm27 xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21
 + xdut.pre_bm20 xdut.pre_bm19 xdut.pre_bm18 xdut.pre_bm17 xdut.pre_bm16 xdut.pre_bm15 xdut.pre_bm14

@@ -7,6 +7,7 @@ from pathlib import Path
 from simulate import ROOT
 from measure.activity import activity
 from measure.power import average_power
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, read_table
 
 PERIOD = 1 / 1.2e6
@@ -101,6 +102,14 @@ except MeasureError as problem:
 print(f"analog_uw = {analog * 1e6:.4f}")
 print(f"reference_uw = {reference * 1e6:.4f}")
 print(f"interface_uw = {logic * 1e6:.4f}")
+
+try:
+    sampling = read_table(folder / "sampling.txt")
+    found = sampling_vgs(column(sampling, "time"), column(sampling, "xdut.rst"), column(sampling, "xdut.xana.vg"),
+                         column(sampling, "vin"), vdd / 2)
+except MeasureError as problem:
+    sys.exit(f"power: {problem}")
+print(report_vgs(found, vdd))
 
 # The controller is synthesised and timed with the typical Liberty, so its power is given at tt alone.
 if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":

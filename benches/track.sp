@@ -94,6 +94,15 @@ xbcmp cmp vss vss vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 .meas tran vmid param='dev_up >= dev_down ? vmid_up : vmid_down'
 .meas tran vmid_err_v param='max(dev_up,dev_down)'
 
+* GATE DRIVE OF THE SAMPLING SWITCH
+* vg less the input just before each of the three sampling instants (rst starts to fall at 1.717, 11.717
+* and 21.717 us)
+.meas tran vgs_first find par('v(xana.vg)-v(vin)') at=1.7169u
+.meas tran vgs_up find par('v(xana.vg)-v(vin)') at=11.7169u
+.meas tran vgs_down find par('v(xana.vg)-v(vin)') at=21.7169u
+.meas tran min_vgs_v param='min(min(vgs_first,vgs_up),vgs_down)'
+.meas tran min_vgs_share param='min_vgs_v/vdd'
+
 * DAC_TOP AGAINST THE RAILS
 .meas tran top_max max v(xana.dac_top) from=100n to=21.8u
 .meas tran top_min min v(xana.dac_top) from=100n to=21.8u
