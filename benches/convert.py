@@ -3,7 +3,7 @@ import sys
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from model_runs import level_codes, model_parameters, trim_search
 from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs, read_codes
-from measure.timing import lags
+from measure.timing import nearest
 from measure.waveform import MeasureError, column, crossings, read_table
 
 PERIOD = 1 / 1.2e6
@@ -60,10 +60,18 @@ try:
     model_diff = errors(codes[2:], model_codes)
     top, lsb = column(table, "v(xdut.xana.dac_top)"), column(table, "v(xdut.xana.dac_lsb)")
     time = column(table, "time")
-    smp_lags = lags(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)"), vdd / 2)
+    rst, smp = column(table, "v(xdut.rst)"), column(table, "v(xdut.smp)")
+    instants = crossings(time, rst, vdd / 2, rising=False)
+
+    # smp edges against rst. The first conversion is left out of the rising side, because smp rises there one
+    # edge after reset is released.
+    later_starts = [edge for edge in crossings(time, rst, vdd / 2, rising=True) if instants and edge > instants[0]]
+    smp_rises = nearest(later_starts, crossings(time, smp, vdd / 2, rising=True))
+    smp_falls = nearest(instants, crossings(time, smp, vdd / 2, rising=False))
+
     cuts = crossings(time, column(table, "v(xdut.xana.vg)"), 0.2 * vdd, rising=False)
     cut_lags = []
-    for instant in crossings(time, column(table, "v(xdut.rst)"), vdd / 2, rising=False):
+    for instant in instants:
         later = [when for when in cuts if when > instant]
         if not later:
             raise MeasureError(f"vg stays high after the sampling instant at {instant:g} s")
@@ -88,7 +96,8 @@ print(f"top_past_rail_v = {max(max(top) - vdd, -min(top), 0):.4f}")
 print(f"top_below_vss_v = {max(0, -min(top)):.4f}")
 print(f"top_above_vdda_v = {max(0, max(top) - vdd):.4f}")
 print(f"lsb_past_rail_v = {max(max(lsb) - vdd, -min(lsb), 0):.4f}")
-print(f"smp_lag_ns = {min(smp_lags) * 1e9:.3f}")
-print(f"smp_lag_max_ns = {max(smp_lags) * 1e9:.3f}")
+print(f"smp_rise_min_ns = {min(smp_rises) * 1e9:.3f}")
+print(f"smp_rise_max_ns = {max(smp_rises) * 1e9:.3f}")
+print(f"smp_fall_lag_ns = {min(smp_falls) * 1e9:.3f}")
 print(f"cut_lag_max_ns = {max(cut_lags) * 1e9:.3f}")
 print(f"dac_top spans {min(top):.4f} to {max(top):.4f} V and dac_lsb {min(lsb):.4f} to {max(lsb):.4f} V")

@@ -66,11 +66,13 @@ try:
     run(["iverilog", "-g2012", "-s", "sar_reset_tb", "-o", folder / "sar_reset_tb.vvp", *RESET], "reset_build.log", 2)
     reset = run(["vvp", "-n", folder / "sar_reset_tb.vvp"], "logic_reset.log", 2)
     unknown, reset_checks = counts(reset, "unknown_outputs", "logic_reset.log")
+    wrong_levels = printed(reset, "level_failures", "logic_reset.log")
 except LogicError as problem:
     sys.exit(f"logic: {problem}")
 
-print("".join(re.findall(r"^(?:FAIL|UNKNOWN|\w+: \d+ of \d+ failed).*\n", bench + reset, re.MULTILINE)), end="")
+print("".join(re.findall(r"^(?:FAIL|UNKNOWN|LEVEL|\w+: \d+ of \d+ failed).*\n", bench + reset, re.MULTILINE)), end="")
 print(f"bench_checks = {bench_checks}")
 print(f"failures = {failures}")
 print(f"reset_checks = {reset_checks}")
 print(f"unknown_outputs = {unknown}")
+print(f"reset_level_failures = {wrong_levels}")

@@ -28,7 +28,7 @@ xdut vin vref vdda vddd 0 ibias clk rst_n trim3 trim2 trim1 trim0
 
 .save i(vvdda) i(vvddd) i(vvref)
 * Controller pins at the bridges, for the switching activity of the logic power.
-.save clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28 xdut.pre_bm27
+.save clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_smp xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28 xdut.pre_bm27
 + xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21 xdut.pre_bm20
 + xdut.pre_bm19 xdut.pre_bm18 xdut.pre_bm17 xdut.pre_bm16 xdut.pre_bm15 xdut.pre_bm14 xdut.pre_bm13
 + xdut.pre_bm12 xdut.pre_bm11 xdut.pre_bm10 xdut.pre_bm9 xdut.pre_bm8 xdut.pre_bm7 xdut.pre_bm6
@@ -43,7 +43,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt i(vvdda) i(vvddd) i(vvref)
-wrdata activity.txt clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28
+wrdata activity.txt clk rst_n xdut.cmp_b xdut.pre_rst xdut.pre_smp xdut.pre_bm30 xdut.pre_bm29 xdut.pre_bm28
 + xdut.pre_bm27 xdut.pre_bm26 xdut.pre_bm25 xdut.pre_bm24 xdut.pre_bm23 xdut.pre_bm22 xdut.pre_bm21
 + xdut.pre_bm20 xdut.pre_bm19 xdut.pre_bm18 xdut.pre_bm17 xdut.pre_bm16 xdut.pre_bm15 xdut.pre_bm14
 + xdut.pre_bm13 xdut.pre_bm12 xdut.pre_bm11 xdut.pre_bm10 xdut.pre_bm9 xdut.pre_bm8 xdut.pre_bm7

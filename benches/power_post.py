@@ -15,7 +15,7 @@ STOP = START + 24 * PERIOD  # two whole conversions
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # controller pins and the deck's nodes that carry them
-PINS = {"clk": "clk", "rst_n": "rst_n", "cmp": "xdut.cmp_b", "rst": "xdut.pre_rst",
+PINS = {"clk": "clk", "rst_n": "rst_n", "cmp": "xdut.cmp_b", "rst": "xdut.pre_rst", "smp": "xdut.pre_smp",
         **{f"bm[{bit}]": f"xdut.pre_bm{bit}" for bit in range(31)},
         **{f"bl[{bit}]": f"xdut.pre_bl{bit}" for bit in range(5)},
         **{f"code[{bit}]": f"xdut.pre_code{bit}" for bit in range(10)},

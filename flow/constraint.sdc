@@ -23,8 +23,8 @@ set_input_delay {*}$outside -min 0.5 [get_ports rst_n]
 
 # The plate drivers must have their new levels 20 ns after the rising edge, so that the DAC settles before the
 # comparator decides at the falling edge.
-set_output_delay {*}$outside -max [expr {$period - 20}] [get_ports {rst bm[*] bl[*]}]
-set_output_delay {*}$outside -min 0 [get_ports {rst bm[*] bl[*]}]
+set_output_delay {*}$outside -max [expr {$period - 20}] [get_ports {rst smp bm[*] bl[*]}]
+set_output_delay {*}$outside -min 0 [get_ports {rst smp bm[*] bl[*]}]
 
 set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {code[*] valid}]
 set_output_delay {*}$outside -min 0 [get_ports {code[*] valid}]

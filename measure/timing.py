@@ -1,17 +1,10 @@
-from .waveform import MeasureError, crossings
+from .waveform import MeasureError
 
 
-def lags(time, leader, follower, level):
-    """Each edge of the leader paired with the follower's next edge in the same direction."""
-    found = []
-    for rising in (True, False):
-        leading = crossings(time, leader, level, rising)
-        following = crossings(time, follower, level, rising)
-        if not leading:
-            raise MeasureError("the leading signal has no " + ("rising" if rising else "falling") + " edge")
-        for edge in leading:
-            later = [when for when in following if when >= edge]
-            if not later:
-                raise MeasureError(f"no following edge after {edge:g} s")
-            found.append(later[0] - edge)
-    return found
+def nearest(edges, others):
+    """Each edge paired with the nearest of the other edges, as a signed delay (negative when the other leads)."""
+    if not edges:
+        raise MeasureError("no edge to pair")
+    if not others:
+        raise MeasureError("no edge to pair with")
+    return [min(others, key=lambda when: abs(when - edge)) - edge for edge in edges]

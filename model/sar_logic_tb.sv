@@ -58,20 +58,31 @@ module sar_logic_tb;
   bit first = 1;
   int since_valid = -1;
   int valid_width = 0;
+  int edges_after_reset = 0;
+
+  always @(posedge clk) if (rst_n === 1'b1) edges_after_reset++;
 
   always @(negedge clk) if (running) begin
     logic [3:0]  count;
     logic [9:0]  trial;
     logic [30:0] bm, unary;
     logic [4:0]  bl;
-    logic        rst;
+    logic        rst, smp;
     count = dut.ctrl.count;
     trial = dut.ctrl.trial;
     bm = dut.ctrl.bm;
     bl = dut.ctrl.bl;
     rst = dut.ctrl.rst;
+    smp = dut.ctrl.smp;
 
     check(rst == (count <= 4'd1), "rst_counts", $sformatf("rst %b in count %0d", rst, count));
+
+    // smp window
+    // Low until the first edge after reset, then high from count 0 (or 1 after reset) through count 2.
+    if (edges_after_reset == 0)
+      check(!smp, "smp_window", $sformatf("smp %b in count %0d before the first edge after reset", smp, count));
+    else
+      check(smp == (count <= 4'd2), "smp_window", $sformatf("smp %b in count %0d", smp, count));
 
     if (rst)
       check(bm == 31'h0000ffff && bl == 5'd0, "tracking_trial",

@@ -1,4 +1,4 @@
-// Reset test of the controller: no output unknown once rst_n has been low.
+// Reset test of the controller: no output unknown once rst_n has been low, and rst and smp at their levels.
 `timescale 1ns / 1ps
 
 module sar_reset_tb;
@@ -8,13 +8,14 @@ module sar_reset_tb;
   localparam int REPORTED = 20;           // unknowns printed in full
 
   logic        clk, rst_n, cmp;
-  logic        rst;
+  logic        rst, smp;
   logic [30:0] bm;
   logic [4:0]  bl;
   logic [9:0]  code;
   logic        valid;
 
   int unknown_outputs = 0;
+  int level_failures = 0;
   int checks = 0;
   bit running = 0;
 
@@ -23,6 +24,7 @@ module sar_reset_tb;
     .rst_n (rst_n),
     .cmp   (cmp),
     .rst   (rst),
+    .smp   (smp),
     .bm    (bm),
     .bl    (bl),
     .code  (code),
@@ -40,15 +42,36 @@ module sar_reset_tb;
     end
   endtask
 
+  task automatic level(input bit pass, input string what);
+    checks++;
+    if (!pass) begin
+      level_failures++;
+      if (level_failures <= REPORTED) $display("LEVEL at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
   // EVERY CLOCK EDGE
   // Outputs are read 1 ns after each edge, once the registers and the decoder have settled.
+  int edges_after_reset = 0;
+
+  always @(posedge clk) if (rst_n === 1'b1) edges_after_reset++;
+
   always @(clk) if (running) begin
     #1;
     known(31'(rst), "rst");
+    known(31'(smp), "smp");
     known(bm, "bm");
     known(31'(bl), "bl");
     known(31'(code), "code");
     known(31'(valid), "valid");
+
+    // reset levels, then the smp window of every conversion
+    if (rst_n !== 1'b1)
+      level(rst === 1'b1 && smp === 1'b0, $sformatf("rst %b and smp %b in reset", rst, smp));
+    else if (edges_after_reset == 0)
+      level(smp === 1'b0, $sformatf("smp %b before the first edge after reset", smp));
+    else
+      level(smp === (ctrl.count <= 4'd2), $sformatf("smp %b in count %0d", smp, ctrl.count));
   end
 
   // COMPARATOR
@@ -74,6 +97,7 @@ module sar_reset_tb;
     #(PERIOD / 2.0) running = 0;
 
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("level_failures = %0d", level_failures);
     $display("checks = %0d", checks);
     $finish;
   end

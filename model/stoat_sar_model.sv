@@ -34,7 +34,7 @@ module stoat_sar_model (
   bit  loaded = 1'b0;
 
   // CONTROLLER
-  logic        rst;
+  logic        rst, smp;
   logic        cmp = 1'b0;
   logic [30:0] bm;
   logic [4:0]  bl;
@@ -44,6 +44,7 @@ module stoat_sar_model (
     .rst_n (rst_n),
     .cmp   (cmp),
     .rst   (rst),
+    .smp   (smp),
     .bm    (bm),
     .bl    (bl),
     .code  (code),
@@ -140,14 +141,15 @@ module stoat_sar_model (
 
   // SAMPLED CHARGE
   // At the sampling instant (rst falling) the MSB units and the sample-only unit hold vin on their plates,
-  // and dac_top and cmp_ref are frozen at vmid with the kT/C noise of their switches.
-  real vmid, frozen, held, cmp_ref, dac_top;
+  // and dac_top and cmp_ref are frozen at vmid with the kT/C noise of their switches. Plates that did not
+  // track (smp low) keep the level of the sample before.
+  real vmid, frozen, held = 0.0, cmp_ref, dac_top;
 
   always @(negedge rst) begin
     vmid = vref / 2.0;
     frozen = vmid + gaussian(ktc(c_track));
     cmp_ref = vmid + gaussian(ktc(c_hold));
-    held = vin;
+    if (smp) held = vin;
   end
 
   // TRIAL LEVEL

@@ -16,5 +16,5 @@ $(COSIM_LIB): $(COSIM_RTL) rtl/rtl.mk
 	test -s build/cosim/.so
 	test "$$(grep -o 'VL_DATA([0-9]*,din,[0-9,]*)' build/cosim/_obj_dir/inputs.h)" = "VL_DATA(8,din,2,0)"
 	test "$$(grep -o 'VL_DATA([0-9]*,dout[a-z_]*,[0-9,]*)' build/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = \
-		"VL_DATA(,dout_upper,23,0) VL_DATA(,dout_lower,23,0) "
+		"VL_DATA(,dout_upper,24,0) VL_DATA(,dout_lower,23,0) "
 	mv build/cosim/.so $@

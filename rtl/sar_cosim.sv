@@ -1,25 +1,27 @@
 // Flat-vector wrapper of the controller for d_cosim.
 module sar_cosim (
   input  logic [2:0]  din,
-  output logic [23:0] dout_upper,
+  output logic [24:0] dout_upper,
   output logic [23:0] dout_lower
 );
 
   // The ngspice shim tests output bits with an int mask (1 << i), which breaks
-  // above bit 31, so the 48 outputs are split into two 24-bit halves. Verilator
-  // keeps their declaration order, and rtl.mk checks it after every build.
-  logic [47:0] dout;
+  // above bit 31, so the 49 outputs are split into halves of 25 and 24 bits. The
+  // two keep their declaration order in Verilator, and rtl.mk checks it after every
+  // build.
+  logic [48:0] dout;
 
-  assign dout_upper = dout[47:24];
+  assign dout_upper = dout[48:24];
   assign dout_lower = dout[23:0];
 
   // d_cosim lists each vector's bits highest first, so the instance reads
-  // [clk rst_n cmp] and [rst bm30..bm0 bl4..bl0 code9..code0 valid].
+  // [clk rst_n cmp] and [rst smp bm30..bm0 bl4..bl0 code9..code0 valid].
   sar_ctrl ctrl (
     .clk   (din[2]),
     .rst_n (din[1]),
     .cmp   (din[0]),
-    .rst   (dout[47]),
+    .rst   (dout[48]),
+    .smp   (dout[47]),
     .bm    (dout[46:16]),
     .bl    (dout[15:11]),
     .code  (dout[10:1]),

@@ -4,6 +4,7 @@ module sar_ctrl (
   input  logic        rst_n,
   input  logic        cmp,      // high when the DAC is above the input
   output logic        rst,      // top-plate switches closed
+  output logic        smp,      // bootstrap may track
   output logic [30:0] bm,
   output logic [4:0]  bl,
   output logic [9:0]  code,
@@ -29,10 +30,13 @@ module sar_ctrl (
   assign decided = cmp ? (trial & ~bit_mask) : trial;
 
   // SEQUENCE
+  // smp stays low in reset, so the bootstrap never tracks while the supplies and vmid come up. It rises with
+  // rst, or one edge after reset is released, and falls one edge after the sampling instant (rst falling).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= '0;
       rst   <= 1'b1;
+      smp   <= 1'b0;
       trial <= MID;
       code  <= '0;
       valid <= 1'b0;
@@ -42,12 +46,14 @@ module sar_ctrl (
       if (count == LAST) begin
         count <= '0;
         rst   <= 1'b1;
+        smp   <= 1'b1;
         trial <= MID;
         code  <= decided;
         valid <= 1'b1;
       end else begin
         count <= count + 4'd1;
         rst   <= (count == 4'd0);
+        smp   <= (count <= 4'd1);
         if (count >= 4'd2)
           trial <= decided | (bit_mask >> 1);
       end

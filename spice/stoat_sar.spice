@@ -10,7 +10,7 @@ abridge_in [clk rst_n cmp_b] [dig_clk dig_rst_n dig_cmp] sar_bridge_in
 * CONTROLLER
 * Both vectors are listed highest bit first, as d_cosim reads them.
 actrl [dig_clk dig_rst_n dig_cmp]
-+ [dig_rst
++ [dig_rst dig_smp
 + dig_bm30 dig_bm29 dig_bm28 dig_bm27 dig_bm26 dig_bm25 dig_bm24 dig_bm23 dig_bm22 dig_bm21
 + dig_bm20 dig_bm19 dig_bm18 dig_bm17 dig_bm16 dig_bm15 dig_bm14 dig_bm13 dig_bm12 dig_bm11
 + dig_bm10 dig_bm9 dig_bm8 dig_bm7 dig_bm6 dig_bm5 dig_bm4 dig_bm3 dig_bm2 dig_bm1 dig_bm0
@@ -21,14 +21,14 @@ actrl [dig_clk dig_rst_n dig_cmp]
 
 * OUTPUT BRIDGES
 abridge_out
-+ [dig_rst
++ [dig_rst dig_smp
 + dig_bm30 dig_bm29 dig_bm28 dig_bm27 dig_bm26 dig_bm25 dig_bm24 dig_bm23 dig_bm22 dig_bm21
 + dig_bm20 dig_bm19 dig_bm18 dig_bm17 dig_bm16 dig_bm15 dig_bm14 dig_bm13 dig_bm12 dig_bm11
 + dig_bm10 dig_bm9 dig_bm8 dig_bm7 dig_bm6 dig_bm5 dig_bm4 dig_bm3 dig_bm2 dig_bm1 dig_bm0
 + dig_bl4 dig_bl3 dig_bl2 dig_bl1 dig_bl0
 + dig_code9 dig_code8 dig_code7 dig_code6 dig_code5 dig_code4 dig_code3 dig_code2 dig_code1 dig_code0
 + dig_valid]
-+ [pre_rst
++ [pre_rst pre_smp
 + pre_bm30 pre_bm29 pre_bm28 pre_bm27 pre_bm26 pre_bm25 pre_bm24 pre_bm23 pre_bm22 pre_bm21
 + pre_bm20 pre_bm19 pre_bm18 pre_bm17 pre_bm16 pre_bm15 pre_bm14 pre_bm13 pre_bm12 pre_bm11
 + pre_bm10 pre_bm9 pre_bm8 pre_bm7 pre_bm6 pre_bm5 pre_bm4 pre_bm3 pre_bm2 pre_bm1 pre_bm0
@@ -41,12 +41,10 @@ abridge_out
 * TOP-PLATE RESET
 xbuf_rst pre_rst vss vss vddd vddd rst sky130_fd_sc_hd__buf_4
 
-* SAMPLING DELAY
-* smp only has to rise after rst. sar_boot starts tracking from its own delayed copy of rst and ends it
-* from rst, so neither edge of smp sets a timing. dlygate4sd3_1 is avoided because its long-channel hvt
-* PMOS bin has invalid model parameters at ss.
-xdly1 rst vss vss vddd vddd smp_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly2 smp_1 vss vss vddd vddd smp sky130_fd_sc_hd__clkdlybuf4s50_1
+* SAMPLING ENABLE
+* smp rises on the same clock edge as rst, and either pin may switch first. sar_boot starts tracking only once
+* its own delayed copy of rst is high and ends it from rst, so neither edge of smp sets a timing.
+xbuf_smp pre_smp vss vss vddd vddd smp sky130_fd_sc_hd__buf_2
 
 * COMPARATOR CLOCK
 xbuf_clkc clk vss vss vddd vddd clkc sky130_fd_sc_hd__buf_4

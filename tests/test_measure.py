@@ -124,26 +124,16 @@ class PowerTests(unittest.TestCase):
 
 
 class TimingTests(unittest.TestCase):
-    TIME = [0, 10, 11, 20, 21, 30, 31, 40]
+    def test_nearest_edge_either_side(self):
+        found = timing.nearest([10.0, 20.0], [9.5, 20.25, 40.0])
+        self.assertAlmostEqual(found[0], -0.5)
+        self.assertAlmostEqual(found[1], 0.25)
 
-    def test_lags_of_both_edges(self):
-        leader = [0, 0, 1, 1, 0, 0, 0, 0]
-        follower = [0, 0, 0, 0, 0, 1, 1, 0]
-        # rises at 10.5 and 25.5, falls at 20.5 and 35.5 (linear between samples)
-        found = timing.lags(self.TIME, leader, follower, 0.5)
-        self.assertEqual(len(found), 2)
-        self.assertAlmostEqual(found[0], 15.0)
-        self.assertAlmostEqual(found[1], 15.0)
-
-    def test_follower_that_leads_is_not_paired_backwards(self):
-        leader = [0, 0, 0, 0, 0, 1, 1, 0]
-        follower = [0, 0, 1, 1, 0, 0, 0, 0]
+    def test_no_edges_fail(self):
         with self.assertRaises(MeasureError):
-            timing.lags(self.TIME, leader, follower, 0.5)
-
-    def test_flat_leader_fails(self):
+            timing.nearest([], [1.0])
         with self.assertRaises(MeasureError):
-            timing.lags(self.TIME, [0] * 8, [0, 1, 1, 1, 1, 1, 1, 1], 0.5)
+            timing.nearest([1.0], [])
 
 
 if __name__ == "__main__":
