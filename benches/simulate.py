@@ -30,16 +30,18 @@ def upper_levels():
                      for name in ("sar_analog.spice", "stoat_sar.spice"))
 
 
-def deck_head(corner):
-    """Models, cells and upper levels, then the supplies and the bias current of every bench deck."""
+def deck_head(corner, ramp=None):
+    """Models, cells and upper levels, then the supplies and the bias current of every bench deck. With a
+    ramp time the three supplies rise together from 0 V."""
+    supply = f"{corner.vdd}" if ramp is None else f"pwl(0 0 {ramp:.6e} {corner.vdd})"
     return f""".include "{corner.header}"
 .include "{corner.netlist}"
 {upper_levels()}
 
 * SUPPLIES AND BIAS
-vvdda vdda 0 {corner.vdd}
-vvddd vddd 0 {corner.vdd}
-vvref vref 0 {corner.vdd}
+vvdda vdda 0 {supply}
+vvddd vddd 0 {supply}
+vvref vref 0 {supply}
 ibias vdda ibias 100n"""
 
 
