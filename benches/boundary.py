@@ -4,6 +4,7 @@ import sys
 from simulate import Corner, deck_head, run
 from model_runs import model_parameters, trim_search
 from measure.boundary import boundary_codes, steps, worst_step_error
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, read_table, value_at
 
 NOMINAL_TRIM = 8
@@ -68,14 +69,14 @@ rin vin_source vin 1k
 xana vin vref vdda 0 ibias rst smp clkc cmp {" ".join(signals)} trim3 trim2 trim1 trim0 sar_analog
 xbuf_cmp cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 
-.save v(xana.dac_top)
+.save v(xana.dac_top) v(xana.vg) v(vin) v(rst)
 .options klu
 .tran 1n {stop:.6e} 0 20n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {run_name}.txt v(xana.dac_top)
+wrdata {run_name}.txt v(xana.dac_top) v(xana.vg) v(vin) v(rst)
 .endc
 .end
 """
@@ -85,6 +86,8 @@ wrdata {run_name}.txt v(xana.dac_top)
         table = read_table(corner.folder / f"{run_name}.txt")
         time, top = column(table, "time"), column(table, "v(xana.dac_top)")
         volts = {code: value_at(time, top, end - 2e-9) for code, end in zip(order, ends)}
+        trackings.extend(sampling_vgs(time, column(table, "v(rst)"), column(table, "v(xana.vg)"), column(table, "v(vin)"),
+                                      vdd / 2))
         return steps(volts)
     except MeasureError as problem:
         sys.exit(f"boundary: {problem}")
@@ -100,6 +103,8 @@ if sweep:
         sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
 else:
     trim_code, _ = trim_search(corner, model_parameters(corner))
+
+trackings = []
 
 # The untrimmed array is run as well unless the code is the untrimmed one or a sweep runs every code.
 step_list = array_steps(trim_code, "boundary")
@@ -121,3 +126,4 @@ if untrimmed:
     print(f"untrimmed_err_lsb = {worst_step_error(untrimmed):.4f}")
     print(f"untrimmed_mean_step_lsb = {sum(untrimmed) / len(untrimmed):.4f}")
 print(f"mean_step_lsb = {sum(step_list) / len(step_list):.4f}")
+print(report_vgs(trackings, vdd))

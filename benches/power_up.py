@@ -3,6 +3,7 @@ import sys
 
 from simulate import Corner, deck_head, macro_drive, macro_transient, run
 from measure.codes import BITS, ideal_code, read_codes
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, crossings, read_table, value_at
 
 PERIOD = 1 / 1.2e6
@@ -24,7 +25,7 @@ stop = first_valid + 1.5 * PERIOD
 code_pins = " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
 trim_pins = " ".join("vdda" if TRIM_CODE >> bit & 1 else "0" for bit in range(3, -1, -1))
 saved = ["v(vddd)", "v(vdda)", "v(valid)", *[f"v(code{bit})" for bit in range(BITS)], "v(xdut.rst)", "v(xdut.smp)",
-         "v(xdut.xana.vmid)", "v(xdut.xana.dac_top)"]
+         "v(xdut.xana.vmid)", "v(xdut.xana.dac_top)", "v(xdut.xana.vg)", "v(vin)"]
 
 
 def power_up(name, volts):
@@ -71,14 +72,16 @@ xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sa
     vmid = value_at(time, column(table, "v(xdut.xana.vmid)"), release)
     vdda = value_at(time, column(table, "v(vdda)"), release)
     top = [value for when, value in zip(time, column(table, "v(xdut.xana.dac_top)")) if when >= release]
-    return read_codes(table, vdd)[0], vmid - vdda / 2, min(top), max(top)
+    vgs = sampling_vgs(time, rst, column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"), vdd / 2)
+    return read_codes(table, vdd)[0], vmid - vdda / 2, min(top), max(top), vgs
 
 
-rows = []
+rows, trackings = [], []
 try:
     for label, level in LEVELS.items():
         volts = vdd * (level + 0.5) / 2 ** BITS
-        code, vmid_error, top_low, top_high = power_up(f"power_up_{label}", volts)
+        code, vmid_error, top_low, top_high, vgs = power_up(f"power_up_{label}", volts)
+        trackings += vgs
         rows.append((label, volts, ideal_code(volts, vdd), code, vmid_error, top_low, top_high))
 except MeasureError as problem:
     sys.exit(f"power_up: {problem}")
@@ -93,3 +96,4 @@ for label, volts, ideal, code, *_ in rows:
     print(f"code_{label} = {code}")
 print(f"first_code_err_lsb = {max(abs(code - ideal) for _, _, ideal, code, *_ in rows)}")
 print(f"vmid_err_v = {max(abs(row[4]) for row in rows):.4f}")
+print(report_vgs(trackings, vdd))

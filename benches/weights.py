@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 from simulate import Corner, deck_head, run
 from measure import weights
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, read_table, value_at
 
 NOMINAL_TRIM = 8
@@ -166,14 +167,14 @@ xbuf_cmp cmp 0 0 vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 
 xdut vin vref vdda 0 ibias rst smp clkc cmp {pins} sar_analog
 
-.save v(xdut.dac_top) v(xdut.cmp_ref) v(xdut.dac_lsb)
+.save v(xdut.dac_top) v(xdut.cmp_ref) v(xdut.dac_lsb) v(xdut.vg) v(vin) v(rst)
 .options klu
 .tran 1n {schedule.stop:.6e} 0 50n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata weights.txt v(xdut.dac_top) v(xdut.cmp_ref) v(xdut.dac_lsb)
+wrdata weights.txt v(xdut.dac_top) v(xdut.cmp_ref) v(xdut.dac_lsb) v(xdut.vg) v(vin) v(rst)
 .endc
 .end
 """
@@ -262,8 +263,11 @@ def main():
     text, schedule = deck(corner)
     run(corner, "weights", text)
     try:
-        result = extract(read_table(corner.folder / "weights.txt"), schedule)
+        table = read_table(corner.folder / "weights.txt")
+        result = extract(table, schedule)
         report(result, corner.name)
+        print(report_vgs(sampling_vgs(column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.vg)"),
+                                      column(table, "v(vin)"), corner.vdd / 2), corner.vdd))
     except MeasureError as problem:
         sys.exit(f"weights: {problem}")
 

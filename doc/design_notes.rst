@@ -363,3 +363,85 @@ Weighing the LSB side
   LSB plates are low, and the trim plate weights are no longer read.
 - Steps of MSB units read at ``dac_lsb`` carry each unit's own coupling to ``dac_lsb`` (1.8 fF for
   bm2), so the bridge ratio of each code is taken from the segment's weight, not from unit steps.
+
+Level-driven bootstrap
+----------------------
+
+The edge-kicked bootstrap stalled part way in 3 of 40 trackings at ff_hot (Vgs 0.52, 0.77 and
+-0.43 V), because the loop of ``pgate`` and ``vg`` could settle at a partial level, and it tracked
+in reset from whatever state the supply ramp left. ``sar_boot`` is now the bootstrap of Abo and
+Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS Pipeline Analog-to-Digital Converter", the bootstrapped
+switch): every node is set by the levels of ``track`` and ``cut``.
+
+- While the switch is open, M18 holds ``cap_bot`` at ground and M21 charges ``cap_top`` to VDDA, so
+  the 4.1 pF boost capacitor (six PMOS capacitors) holds VDDA.
+- While tracking, a transmission gate on ``track`` (M19, M49) puts ``vin`` on ``cap_bot``, and
+  M20 puts ``cap_top`` on ``vg``. Its gate ``xg`` follows ``cap_bot`` through a second
+  transmission gate (M23, M34), so it is exactly VDDA below ``cap_top`` and no node steers its own
+  switch.
+- At the cut, M18 grounds ``cap_bot``, M22 takes ``xg`` to VDDA and ``vg`` falls through M35 and
+  M36. ``hold`` and the grounding of ``vin_s`` follow ``vg`` as before.
+
+Since the input gate is a level-controlled transmission gate, the input never sees M18, and the
+boost capacitor's bottom plate is charged from ``vin`` through 1 kOhm at the start of tracking.
+M20 is narrow (W = 0.84) so that ``vg`` takes its charge over about 4 ns. With M20 at W = 4,
+``vin`` sagged through its source resistor and ``cap_bot`` and ``xg`` went to -0.51 V at the start
+of tracking after a sample at VREF. At W = 0.84 they stay above -0.1 V.
+
+With four capacitors (2.7 pF) the smallest Vgs at a sampling instant was 91.0 % of the supply at
+ff_hot. With six, ``signoff sim`` of ``convert`` gave 93.6 % at tt, 93.5 % at ss_cold and 92.7 % at
+ff_hot, every code exact, and a cut lag of 1.35, 1.83 and 1.10 ns. The row ``convert_min_vgs``
+holds the figure at 90 %, and ``track``, ``hold``, ``stress``, ``power``, ``power_up``,
+``boundary`` and ``weights`` print it for their own trackings.
+
+A skewed inverter that held M18 on for 2 ns after tracking starts (an NMOS of L = 8 um) kicked its
+output to -0.56 V when ``track`` fell, through the channel charge of the long device. It was
+dropped with the input transmission gate.
+
+The kit's well diodes in ngspice
+--------------------------------
+
+With ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on ``vin_s`` and on the boost capacitor's
+bottom plate, ``stress`` at tt stopped with "Timestep too small" at 20.4186 us, with ``vin`` at
+1.8 V, so both wells sat at zero bias against the deep n-well. Removing one diode or another moved
+the failure, and ``method=gear``, a 100 Ohm well resistance and the sparse solver all failed at the
+same point.
+
+The cause is in the model as the combined library gives it. Its series resistance is
+``rs = 900e-12`` per unit area, and with areas in square micrometres, as the layout gives them, an
+area of 24 gives 3.75e-11 Ohm. The diode's internal node then carries a conductance of 2.7e10 S, and
+the current through it is resolved in steps of about 2^-17 A: an operating point read exactly 0 A
+at 0.3 and 0.6 V forward bias and 22.9 uA at 0.7 V. The kit has ``_noresistor`` variants of these
+models with ``rs = 0``, but only in its ngspice parameter tree, not in the library that signoff
+loads.
+
+The schematics therefore carry every well diode with the area and perimeter of the well that the
+layout will draw, with ``spice_ignore`` set, and an ideal capacitor of the junction's value at
+0.9 V reverse bias (from the same model) in its place. ``stress`` works out the worst forward
+current of each isolated p-well from its voltage against ``vdda`` and the kit's saturation
+currents, and prints it. The item stays on the pending list.
+
+Device voltages with the level-driven bootstrap
+-----------------------------------------------
+
+Fourth attempt. The reviewers expected the classic bootstrap to keep every terminal pair within
+VDDA by construction. It does so for every device but the cascode of the gate reset (M35, the
+Abo-Gray M7). At the cut its drain is at ``vin`` plus about 0.93 VDDA, and as M36 pulls its source
+down it conducts with its source no higher than VDDA less a threshold, so it sees ``vin`` plus a
+threshold and more: 2.84 V at tt after a sample at VREF (``stress``, 0.84 V over the supply). Every
+other device of ``sar_boot`` stays within the supply plus 0.1 V, and the drivers are unchanged at
+1.9993 V.
+
+Fifth attempt, outside CI at tt. The cut was split in two steps: M18 first grounds ``cap_bot`` with
+M20 still on, so that ``vg`` follows ``cap_top`` down to about VDDA, and only then (a delayed
+``cut2``) M36 discharges ``vg``. The input was opened by the new transmission gate first, so the
+input is not loaded. ``vg`` cannot follow ``cap_bot`` within 0.1 V through M20, since it carries
+about 200 fF, so the bodies of the reset devices on ``cap_bot`` saw 2.63 V and M20 2.28 V
+(``stress``, 0.83 V over the supply). Keeping the lag under 0.1 V needs M20 about 20 um wide, or
+``cap_bot`` falling over about 3 ns, which puts the cut lag past 2.5 ns at ss_cold. It was not
+landed.
+
+The bound on M35 needs a floating-domain control that takes ``xg`` to ``cap_top`` at the cut, so that
+``vg`` can be emptied into ``cap_bot`` before it is grounded. Every such control found needs either
+a second bootstrapped node or a regenerative loop in the floating domain, so it is left for the
+drawing of ``sar_boot``. The row stays on the pending list with 0.84 V over the supply at tt.

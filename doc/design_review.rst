@@ -77,11 +77,12 @@ design carries and the run that covers it. No limit was eased for any of them.
      - If ``smp`` rises before ``rst`` closes the top-plate switches, ``dac_top`` floats while
        the plates jump and is pushed past a rail.
      - high
-     - ``rst`` closes the top-plate switches before ``smp`` rises. ``smp`` is ``rst`` delayed
-       through kit delay cells, so the order holds at both edges.
+     - ``rst`` closes the top-plate switches before tracking starts. ``sar_boot`` starts
+       tracking from its own copy of ``rst``, delayed by about 16 ns, and ``smp``, now a register
+       of the controller, only enables it.
      - Rows ``convert_top_rails`` and ``track_top_rails``. The logic bench checks that ``rst``
-       rises no later than the driver bits leave the last code (row ``logic_bench``), and
-       ``smp`` follows ``rst`` through the delay cells in every whole-macro run.
+       rises no later than the driver bits leave the last code and that ``smp`` spans ``rst``
+       (row ``logic_bench``), and ``convert`` prints the ``smp`` edges against ``rst``.
    * - R1
      - At the start of tracking the plates jump to the new input within a few nanoseconds. With
        top-plate switches slower than the plate path, ``dac_top`` follows the plates to about
@@ -95,8 +96,9 @@ design carries and the run that covers it. No limit was eased for any of them.
      - With ``smp`` falling half a period after the sampling instant, an input step in that
        window drags the floating ``dac_top`` past a rail and destroys the sample.
      - high
-     - ``smp`` trails ``rst`` by 5 to 15 ns through kit delay cells, and the trial code 512 is
-       already on the drivers while tracking.
+     - ``sar_boot`` ends tracking from ``rst`` itself, about 1 ns after the sampling instant, and
+       ``smp`` falls one clock edge later. The trial code 512 is already on the drivers while
+       tracking.
      - ``convert`` starts with conversions at 0 V and at VREF whose input steps by full scale
        5 ns after the sampling instant, one up and one down (row ``convert_hold``).
    * - R3
