@@ -39,7 +39,7 @@ Pins
      - 1.2 MHz conversion clock
    * - ``rst_n``
      - in
-     - active-low reset, held low across at least one rising edge of ``clk``
+     - active-low reset, held low for 100 us after the supplies are up (``vmid`` settles), and across at least one rising edge of ``clk``
    * - ``trim3`` to ``trim0``
      - in
      - trim code from the production procedure, static

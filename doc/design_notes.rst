@@ -445,3 +445,24 @@ The bound on M35 needs a floating-domain control that takes ``xg`` to ``cap_top`
 ``vg`` can be emptied into ``cap_bot`` before it is grounded. Every such control found needs either
 a second bootstrapped node or a regenerative loop in the floating domain, so it is left for the
 drawing of ``sar_boot``. The row stays on the pending list with 0.84 V over the supply at tt.
+
+First code after power-up
+-------------------------
+
+``smp`` was ``rst`` through two kit delay cells, so the part tracked through ``sar_boot`` in reset
+while the supplies and ``vmid`` were still rising, and the first code was wrong (606 against 682 at
+tt in the review's run). ``smp`` is now a register of the controller, low in reset, rising with
+``rst`` and falling one clock edge after the sampling instant. ``sar_boot`` still starts tracking
+from its own delayed copy of ``rst``, so ``smp`` reaching mid-supply 10 ps before ``rst`` (both
+leave the controller on the same edge) is harmless.
+
+- With the controller in reset from about 2 ns, the kit buffers leave ``rst`` at 0.03 to 0.08 V
+  until the logic supply passes about 0.55 V at tt, because they cannot hold their outputs
+  against the leakage of their loads. Nothing analog works at that supply, so ``power_up`` checks
+  ``rst`` only once VDDD is at least half the supply, and ``smp`` over the whole reset.
+- After a 10 us ramp ``vmid`` hardly moves for another 10 us at tt and about 15 us at ss_cold while
+  the bias mirror starts, and the follower then comes within 50 mV of VDDA/2 about 36 us after the
+  supplies are up. The reset time is therefore 100 us after the supplies are up, and ``vmid`` was
+  within 13 to 23 mV of VDDA/2 at the release at the three corners.
+- A comment line in the d_cosim wrapper that began with the word "Verilator" was read as a
+  Verilator pragma and stopped the build. Comments in the RTL must not begin with that word.

@@ -203,3 +203,69 @@ The model's first block runs on the drawn array gave one more finding.
        the exhaustive trim procedure tolerates, and are on the pending list.
      - Row ``model_dnl`` at every corner with the planted slip ``lsb_bits_swapped``, rows
        ``sndr`` and ``boundary_step``, and the segment weights of ``weights``.
+
+The review of the finished specification, and whole-macro runs after it, gave the findings below.
+They keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - After a 10 us supply ramp with the controller in reset, the first code at 1.2 V read 606
+       against 682 (tt). ``smp`` was ``rst`` through delay cells, so the part tracked in reset
+       while ``vmid`` rose, and the edge-kicked bootstrap saw only the ramp as its edge.
+     - medium
+     - A level-driven bootstrap, which reaches the right gate voltage from any state, and ``smp``
+       as a register of the controller, low in reset. The datasheet gives a reset time of 100 us
+       after the supplies are up, by which ``vmid`` is within 50 mV.
+     - ``power_up`` at every corner for inputs near VSS, at mid-scale and near VREF (rows
+       ``power_up_first_code`` and ``power_up_vmid``), and the reset levels of ``rst`` and ``smp``
+       in the reset test (row ``logic_reset_levels``).
+   * - 18
+     - ``device_voltage`` read 0.195 to 0.233 V over the supply: the kick of the cut lifted
+       ``cap_bot`` and the clamp node past VDDA, and a plate held at a rail is pushed about 0.19 V
+       past it when a large group of plates switches.
+     - medium
+     - The kicked nodes are gone with the level-driven bootstrap, whose devices all stay within
+       the supply plus 0.1 V but the gate-reset cascode, which sees ``vin`` plus a threshold as
+       ``vg`` starts to fall (0.84 V over the supply at tt). The drivers are unchanged. Open after
+       five attempts, on the pending list.
+     - ``stress`` at every corner (row ``device_voltage``).
+   * - 21
+     - Bodies of bootstrap devices sat on ``cap_bot`` and the clamp node, which went about 0.2 V
+       over VDDA, and no schematic held the well junctions.
+     - medium
+     - Every body that is not VSS or VDDA is now on a node within the rails: ``vin_s`` for the
+       sampling switches and the input switch, and the sources of the gate-reset cascode and the
+       clamp device. Each sits in an isolated p-well in a deep n-well at VDDA, and the schematics
+       carry the kit's pw2dn and ps2dn diodes with the wells' areas. The kit's pw2dn model stops
+       ngspice at zero bias, so the diodes are left out of the netlist (see the design notes) and
+       the item stays on the pending list.
+     - ``stress`` at every corner prints the worst forward bias of each isolated p-well against
+       the deep n-well and its current from the kit's saturation currents. The DRC and LVS of a
+       drawn ``sar_boot`` are still to come.
+   * - 25
+     - ``make`` ran 405 s silently, then printed netlister start-up text and 41 centroid lines.
+       The README called the array drawn beside signoff lines saying "met on the schematic".
+       ``.ci/run`` did not check Icarus, Yosys, OpenSTA or OpenROAD.
+     - low
+     - Tool output goes to logs under ``build/``, each product prints one line, the co-simulated
+       controller prints each result as it decides it, and ``make`` ends with the codes. The
+       README says that only the array is drawn so far. ``.ci/run`` checks every tool it runs.
+     - Running ``make`` and ``.ci/run`` on a clean clone.
+   * - 31
+     - The edge-kicked bootstrap stalled part way in 3 of 40 trackings at ff_hot (Vgs 0.52,
+       0.77 and -0.43 V) after small and full-scale input steps alike. 259.5 LSB read 267, and an
+       input 0.1 V over VREF read 710.
+     - critical
+     - The level-driven bootstrap of Abo and Gray, with no regenerative state. Six boost
+       capacitors (4.1 pF) keep Vgs at 92.7 % of the supply or more at ff_hot.
+     - Row ``convert_min_vgs`` (the smallest Vgs at every sampling instant of ``convert``, at
+       least 90 % of the supply at every corner). Every bench that tracks prints its own. The
+       slow-input run (``make slow-input``) at every corner, recorded in the note "Slow input and over-range".

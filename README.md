@@ -57,7 +57,7 @@ nearest to 1 LSB.
 | `vref` | in | reference, equal to VDDA |
 | `vdda`, `vddd`, `vss` | supply | analog and logic supplies at one voltage, one ground |
 | `ibias` | in | 100 nA bias current |
-| `clk`, `rst_n` | in | 1.2 MHz clock, active-low reset (held low across at least one rising clock edge) |
+| `clk`, `rst_n` | in | 1.2 MHz clock, active-low reset (held low for 100 us after the supplies are up, and across at least one rising clock edge) |
 | `trim3..trim0` | in | trim code, static |
 | `code9..code0`, `valid` | out | result, and a one-period strobe when it updates |
 
