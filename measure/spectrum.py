@@ -111,3 +111,45 @@ def spectrum(codes, cycles, bits=BITS):
         thd_db = float(10 * numpy.log10(distortion / signal))
     signal_dbfs = float(20 * numpy.log10(numpy.sqrt(2 * signal) / 2 ** (bits - 1)))
     return Spectrum(sndr_db, sfdr_db, (sndr_db - 1.76) / 6.02, signal_dbfs, thd_db, spur_bin, spur_order)
+
+
+@dataclass(frozen=True)
+class Distortion:
+    harmonics_db: dict  # harmonic order to its level against the fundamental
+    thd_db: float
+    floor_db: float  # largest bin that holds neither DC, the fundamental nor a listed harmonic
+
+
+def distortion(samples, cycles, orders=range(2, 6)):
+    """Harmonics of a coherently sampled sine of any length, each folded into the record's bins, taken without
+    a window. Every harmonic needs a bin of its own, away from DC and the fundamental."""
+    samples = numpy.asarray(samples, dtype=float)
+    points = len(samples)
+    if points < 8:
+        raise MeasureError(f"{points} points are too few for a spectrum")
+    if not 1 <= cycles <= points / 2 - 1 or math.gcd(points, cycles) != 1:
+        raise MeasureError(f"{cycles} cycles in {points} points is not coherent sampling below Nyquist")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise MeasureError("the record holds a value that is not finite")
+
+    power = numpy.abs(numpy.fft.rfft(samples)) ** 2
+    power[0] = 0
+    signal = power[cycles]
+    if signal == 0:
+        raise MeasureError("the record holds no fundamental")
+
+    # folded harmonics
+    bins = {order: folded(order * cycles, points) for order in orders}
+    taken = [0, cycles, *bins.values()]
+    if len(set(taken)) != len(taken):
+        raise MeasureError(f"harmonics {list(orders)} of {cycles} cycles share bins in {points} points: {bins}")
+    if points % 2 == 0:
+        power[-1] /= 2
+
+    others = power.copy()
+    others[taken] = 0
+    with numpy.errstate(divide="ignore"):
+        levels = {order: float(10 * numpy.log10(power[index] / signal)) for order, index in bins.items()}
+        thd_db = float(10 * numpy.log10(sum(power[index] for index in bins.values()) / signal))
+        floor_db = float(10 * numpy.log10(others.max() / signal))
+    return Distortion(levels, thd_db, floor_db)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from measure.spectrum import read_record, spectrum
+from measure.spectrum import distortion, read_record, spectrum
 from measure.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -61,6 +61,38 @@ class SpectrumTests(unittest.TestCase):
             spectrum(sine(cycles=508), 508)
         with self.assertRaises(MeasureError):
             spectrum(sine(points=512, cycles=251), 251)
+
+
+class DistortionTests(unittest.TestCase):
+    def test_folded_harmonics(self):
+        # with 15 cycles in 32 points, harmonics 2 to 5 fold to bins 2, 13, 4 and 11
+        tones = [(2 * 15, -72), (3 * 15, -85), (4 * 15, -100), (5 * 15, -110)]
+        found = distortion(sine(amplitude=0.8, points=32, cycles=15, tones=tones), 15)
+        for (frequency, level), order in zip(tones, range(2, 6)):
+            with self.subTest(order=order):
+                self.assertAlmostEqual(found.harmonics_db[order], level, delta=0.01)
+        total = 10 * math.log10(sum(10 ** (level / 10) for _, level in tones))
+        self.assertAlmostEqual(found.thd_db, total, delta=0.01)
+        self.assertLess(found.floor_db, -200)
+
+    def test_other_bin_is_the_floor(self):
+        found = distortion(sine(amplitude=0.8, points=32, cycles=15, tones=[(7, -90)]), 15)
+        self.assertAlmostEqual(found.floor_db, -90, delta=0.01)
+        self.assertLess(found.thd_db, -200)
+
+    def test_bad_records_fail(self):
+        bad = {
+            "common factor": (sine(points=32, cycles=14), 14),
+            "past Nyquist": (sine(points=32, cycles=17), 17),
+            "shared bins": (sine(points=8, cycles=3), 3),
+            "too few points": (sine(points=4, cycles=1), 1),
+            "no fundamental": (numpy.zeros(32), 15),
+            "not finite": (numpy.append(sine(points=31, cycles=15), numpy.nan), 15),
+        }
+        for name, (samples, cycles) in bad.items():
+            with self.subTest(name):
+                with self.assertRaises(MeasureError):
+                    distortion(samples, cycles)
 
 
 class RecordTests(unittest.TestCase):
