@@ -96,11 +96,12 @@ xvmid vmid nb_vmid vdda 0 sar_vmid
 vsrc src 0 sin({middle} {amplitude:.6f} {FREQUENCY:.6f} 0 0 {phase_degrees:.6f})
 rsrc src vin 1k
 
-* RESET AND SAMPLING DELAY
+* RESET AND SAMPLE ENABLE
+* smp rises with rst and falls one period after it, as the controller drives them.
 vrst rst_in 0 pulse(0 {vdd} {FIRST_RISE:.6e} {EDGE:.3e} {EDGE:.3e} {2 * PERIOD:.6e} {CONVERSION:.6e})
 xbuf_rst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
-xdly1 rst 0 0 vddd vddd smp_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly2 smp_1 0 0 vddd vddd smp sky130_fd_sc_hd__clkdlybuf4s50_1
+vsmp smp_in 0 pulse(0 {vdd} {FIRST_RISE:.6e} {EDGE:.3e} {EDGE:.3e} {3 * PERIOD:.6e} {CONVERSION:.6e})
+xbuf_smp smp_in 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2
 
 * FRONT END
 xboot vin vin_s vg smp rst hold vdda 0 sar_boot

@@ -466,3 +466,29 @@ leave the controller on the same edge) is harmless.
   within 13 to 23 mV of VDDA/2 at the release at the three corners.
 - A comment line in the d_cosim wrapper that began with the word "Verilator" was read as a
   Verilator pragma and stopped the build. Comments in the RTL must not begin with that word.
+
+Input-dependent sampling instant at ss_cold
+-------------------------------------------
+
+``sampling_distortion`` runs the front end with ``sar_vmid``: 32 coherent samples of a -0.5 dBFS,
+46.875 kHz sine through 1 kOhm, read through an ideal charge amplifier that holds ``dac_top`` at
+the held ``cmp_ref`` as the end of a conversion does. Reading ``dac_top`` directly was not linear
+enough (h2 -68 dB at tt, a static square term), and the plates take the sample's own code between
+samples, which matters (-77.9 dB at ss_cold with the plates held at code 512 instead).
+
+With the edge-kicked bootstrap the bench read THD -70.8 dB at ss_cold, against -99.3 dB at tt and
+-103.7 dB at ff_hot, and -71.0 dB at ss_cold with the level-driven one. The effective sampling
+instant lags 7.3 ns plus 2.5 ns/V. Split along the tracking path from the voltage drops at the
+``rst`` fall, the bootstrap and plate switches add under 0.01 ns/V and ``vg`` less ``vin_s`` moves
+-0.024 V/V, so neither the boost nor the body effect is the cause. The top-plate switch adds 4.6 ns
+plus 2.35 ns/V. At ss_cold its gate drive is only VDDA less ``vmid``, 0.81 V against a threshold
+near 0.6 V, and the charge that the plates throw into ``vmid`` when tracking starts leaves
+``vmid`` 21 mV/V off at the instant, which the slow follower cannot restore within two periods. With
+an ideal ``vmid`` the same bench reads -100.7 dB.
+
+A PMOS half of W = 20 um beside the top-plate switch (and 7.6 um beside the ``cmp_ref`` switch, on
+``rst_b``) gave -71.2 dB: at ss_cold a PMOS at mid-rail is off as well. A wider switch injects more
+charge than the ``cmp_ref`` switch can match (see "Injection of a wide standard-Vt switch"), and an
+LVT one leaks at ff_hot. The fix needs a top-plate switch whose drive does not depend on ``vmid``,
+for example a gate boosted to ``vmid`` plus VDDA in an isolated p-well, or a ``vmid`` that holds
+still at the instant. The row stays on the pending list.
