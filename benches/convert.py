@@ -1,6 +1,6 @@
 import sys
 
-from simulate import Corner, deck_head, macro_drive, macro_transient, run
+from simulate import Corner, run, trimmed_macro_deck
 from model_runs import level_codes, model_parameters, trim_search
 from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs, read_codes
 from measure.timing import nearest, report_vgs, sampling_vgs
@@ -34,21 +34,11 @@ for index in range(1, len(inputs)):
 stop = first_sample + (len(inputs) - 1) * CONVERSION + 12 * PERIOD
 pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
-code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
-trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
 saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(xdut.xana.dac_top)", "v(xdut.xana.dac_lsb)", "v(xdut.rst)",
          "v(xdut.smp)", "v(xdut.xana.vg)", "v(vin)"]
 
-deck = f"""* stoat_sar conversion of DC levels
-{deck_head(corner)}
-
-{macro_drive(vdd, PERIOD, release, pwl)}
-{trim_sources}
-
-xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar
-
-{macro_transient("convert", saved, stop)}"""
+deck = trimmed_macro_deck("stoat_sar conversion of DC levels", corner, PERIOD, release, pwl, trim_code, "convert", saved,
+                          stop)
 run(corner, "convert", deck)
 model_codes = level_codes(corner, params, trim_code, inputs[2:])
 

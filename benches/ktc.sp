@@ -12,8 +12,9 @@ xbias ibias nb_cmp nb_vmid vdda 0 sar_bias
 xvmid vmid nb_vmid vdda 0 sar_vmid
 
 * SWITCHES CLOSED
+* smp low keeps the switches' gate driven, as it is before tracking starts.
 vrst rst 0 {vdd}
-xtop dac_top dac_lsb cmp_ref vmid rst vdda 0 sar_topsw
+xtop dac_top dac_lsb cmp_ref vmid rst 0 vdda 0 sar_topsw
 
 * ARRAY
 * While tracking the plates sit on driven nodes, so they are at AC ground here.

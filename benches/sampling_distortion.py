@@ -6,6 +6,7 @@ import numpy
 from simulate import Corner, run
 from measure.codes import ideal_code
 from measure.spectrum import distortion
+from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, crossings, read_table, value_at
 
 PERIOD = 1 / 1.2e6
@@ -105,7 +106,7 @@ xbuf_smp smp_in 0 0 vddd vddd smp sky130_fd_sc_hd__buf_2
 
 * FRONT END
 xboot vin vin_s vg smp rst hold vdda 0 sar_boot
-xtop dac_top dac_lsb cmp_ref vmid rst vdda 0 sar_topsw
+xtop dac_top dac_lsb cmp_ref vmid rst smp vdda 0 sar_topsw
 xdac dac_top dac_lsb {units}
 + psmp pl4 pl3 pl2 pl1 pl0 pt3 pt2 pt1 pt0 0 sar_dac
 
@@ -187,6 +188,7 @@ try:
     top_off = numpy.abs(at_instants("dac_top", instants + READ) - at_instants("cmp_ref", instants + READ)).max()
     path = {name: at_instants(name, instants) for name in ("vin", "vin_s", "vg", "pm0", "dac_top", "vmid")}
     result = distortion(samples, CYCLES)
+    vgs = sampling_vgs(time, column(table, "v(rst)"), column(table, "v(vg)"), column(table, "v(vin)"), middle)
 except MeasureError as problem:
     sys.exit(f"sampling_distortion: {problem}")
 
@@ -252,3 +254,4 @@ print(f"lag_ns_per_v = {lag_per_volt * 1e9:.4f}")
 print(f"h2_db = {result.harmonics_db[2]:.2f}")
 print(f"h3_db = {result.harmonics_db[3]:.2f}")
 print(f"thd_db = {result.thd_db:.2f}")
+print(report_vgs(vgs, vdd))

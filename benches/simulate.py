@@ -56,6 +56,22 @@ vin vin_source 0 pwl({pwl})
 rin vin_source vin 1k"""
 
 
+def trimmed_macro_deck(title, corner, period, release, pwl, trim_code, name, saved, stop):
+    """A deck of stoat_sar with its trim pins set to a code, driven by macro_drive and run by macro_transient."""
+    code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
+    trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
+    trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {corner.vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
+    return f"""* {title}
+{deck_head(corner)}
+
+{macro_drive(corner.vdd, period, release, pwl)}
+{trim_sources}
+
+xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar
+
+{macro_transient(name, saved, stop)}"""
+
+
 def macro_transient(name, saved, stop):
     """The whole-macro transient: KLU at reltol 1e-3 (checked against 1e-4 once, see the design notes),
     a 50 ns step limit, and the saved nodes written to NAME.txt."""

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
-from simulate import ROOT, Corner, deck_head, macro_drive, macro_transient, run
+from simulate import ROOT, Corner, run, trimmed_macro_deck
 from model_runs import model_parameters, trim_search
 from measure.codes import ideal_code, read_codes
 from measure.waveform import MeasureError, column, crossings, read_table, value_at
@@ -72,20 +72,10 @@ def bench():
     points.append((stop, plan[-1][1]))
     pwl = " ".join(f"{time:.9e} {volts:.9f}" for time, volts in points)
 
-    code_pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-    trim_pins = " ".join(f"trim{bit}" for bit in range(3, -1, -1))
-    trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(4))
     saved = ["v(valid)", *[f"v(code{bit})" for bit in range(10)], "v(vin)", "v(xdut.rst)", "v(xdut.xana.vg)"]
 
-    deck = f"""* stoat_sar conversion of a slow input and of over-range inputs
-{deck_head(corner)}
-
-{macro_drive(vdd, PERIOD, release, pwl)}
-{trim_sources}
-
-xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sar
-
-{macro_transient("slow_input", saved, stop)}"""
+    deck = trimmed_macro_deck("stoat_sar conversion of a slow input and of over-range inputs", corner, PERIOD, release,
+                              pwl, trim_code, "slow_input", saved, stop)
     run(corner, "slow_input", deck)
 
     # CODES AND SWITCH DRIVE

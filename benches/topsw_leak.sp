@@ -18,7 +18,7 @@ vlsb lsb 0 0
 vrst rst_in 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 xbrst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
 
-xtop top lsb ref vmid rst vdda 0 sar_topsw
+xtop top lsb ref vmid rst 0 vdda 0 sar_topsw
 
 .options abstol=1e-15 method=gear
 .tran 1n 1u

@@ -120,9 +120,21 @@ reference and the controller added. The controller's layout passes the stock flo
 violation, with 0.744 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
 derate.
 
-The device-voltage row is not met: a plate held at a rail is pushed about 0.2 V past it when a
-large group of plates switches, and the kick of the plates' cut lifts two nodes of ``sar_boot``
-past VDDA. Three attempts are recorded in the design notes.
+Two rows are not met. The device-voltage row: as ``vg`` starts to fall at the cut, the gate-reset
+cascode of ``sar_boot`` sees ``vin`` plus a threshold for a fraction of a nanosecond (about 2.8 V at
+tt after a sample at VREF), and a plate held at a rail is pushed about 0.2 V past it when a large
+group of plates switches. The sampling-distortion row at ss_cold: the top-plate switch's resistance
+follows ``vmid``, which the start of tracking leaves about 21 mV/V off, so the sampled charge of a
+near-Nyquist sine has THD near -71 dB there. Both are recorded in the design notes.
+
+Hold ``rst_n`` low for 100 us after the supplies are up. ``vmid`` takes about 36 us after a 10 us
+ramp to come within 50 mV of VDDA/2 at ss_cold, and the first code after the release is exact at
+every corner.
+
+At the start of each tracking phase the input pin charges the sampling plates (about 1.1 pF) from
+their last code, and the bottom plate of the 4.1 pF boost capacitor from ground. Through a 1 kOhm
+source this settles within a few tens of nanoseconds of the two-period tracking phase, but a
+source that cannot take that charge should be buffered.
 
 Curves
 ------

@@ -477,7 +477,7 @@ enough (h2 -68 dB at tt, a static square term), and the plates take the sample's
 samples, which matters (-77.9 dB at ss_cold with the plates held at code 512 instead).
 
 With the edge-kicked bootstrap the bench read THD -70.8 dB at ss_cold, against -99.3 dB at tt and
--103.7 dB at ff_hot, and -71.0 dB at ss_cold with the level-driven one. The effective sampling
+-103.7 dB at ff_hot, and -71.0 dB at ss_cold with the level-driven one and the old top-plate switches. The effective sampling
 instant lags 7.3 ns plus 2.5 ns/V. Split along the tracking path from the voltage drops at the
 ``rst`` fall, the bootstrap and plate switches add under 0.01 ns/V and ``vg`` less ``vin_s`` moves
 -0.024 V/V, so neither the boost nor the body effect is the cause. The top-plate switch adds 4.6 ns
@@ -489,6 +489,26 @@ an ideal ``vmid`` the same bench reads -100.7 dB.
 A PMOS half of W = 20 um beside the top-plate switch (and 7.6 um beside the ``cmp_ref`` switch, on
 ``rst_b``) gave -71.2 dB: at ss_cold a PMOS at mid-rail is off as well. A wider switch injects more
 charge than the ``cmp_ref`` switch can match (see "Injection of a wide standard-Vt switch"), and an
-LVT one leaks at ff_hot. The fix needs a top-plate switch whose drive does not depend on ``vmid``,
-for example a gate boosted to ``vmid`` plus VDDA in an isolated p-well, or a ``vmid`` that holds
-still at the instant. The row stays on the pending list.
+LVT one leaks at ff_hot.
+
+The switches' gate now floats while tracking and follows ``vmid``. ``rst_d`` is charged to VDDA
+when ``rst`` rises, and with ``smp`` high M13 lets go of it some 5 ns later, and a 300 fF capacitor (C5) from
+``rst_d`` to ``vmid`` carries the step that the start of tracking puts on ``vmid`` onto the gate, so
+the gate drive stays near VDDA less the ``vmid`` from before the step. With an ideal
+capacitor and an ideal timing source, the bench read -76.6 dB with 100 fF, -87.5 dB with 300 fF,
+and failed with 1 pF, whose charging outlasted the delay. With the cells as landed, ``signoff sim``
+of ``sampling_distortion`` reads -107.4 dB at tt, -82.4 dB at ss_cold (the effective instant lags
+7.5 ns plus 0.66 ns/V) and -105.2 dB at ff_hot. The larger ``rst`` buffers and capacitors raise
+the analog power at tt from 2.01 to 2.32 uW (``power``).
+
+- With the pull-up and the capacitor first at W = 4, ``rst_d`` rose over about 4 ns, the top-plate
+  switch closed late after the code change at ``rst``, and ``dac_top`` reached 1.816 V at ss_cold in
+  ``track`` (0.196 V past the rail against 0.2 V). M6 and M13 at W = 12 bring it back to 1.638 V.
+- ``weights`` starts from an operating point with ``rst`` high, where the floating gate has no DC
+  path at all, and read a sampling gain of 1.034. M14 now keeps the gate driven whenever ``smp`` is
+  low, so the gate floats only in the tracking of a conversion, never in reset or in an operating
+  point, where leakage could let it droop.
+- The larger gate load of the switches moved their injection, and the ``cmp_ref`` switch is set
+  again to W = 7.8 um from ``track`` at the three corners.
+- ``sar_boot``'s copy of the ``rst`` buffer follows the new sizes and carries 600 fF (C6) with its
+  gate load, twice the load of ``rst_d`` in ``sar_topsw`` as before.

@@ -250,6 +250,17 @@ They keep the numbers of that review.
      - ``stress`` at every corner prints the worst forward bias of each isolated p-well against
        the deep n-well and its current from the kit's saturation currents. The DRC and LVS of a
        drawn ``sar_boot`` are still to come.
+   * - 22
+     - The sampled charge of the front end had THD -70.3 dB and h2 -71.9 dB at ss_cold: the
+       effective sampling instant lagged 1.88 ns more per volt of input.
+     - medium
+     - The input-dependent part is in the top-plate switch, whose gate drive at ss_cold is VDDA
+       less ``vmid``, and ``vmid`` is left about 21 mV/V off by the charge that the start of
+       tracking throws into it. The switches' gate now floats while tracking, coupled to
+       ``vmid`` by 300 fF, so the drive no longer follows that step (0.66 ns/V in all at ss_cold).
+       The bootstrap and plate switches add under 0.01 ns/V.
+     - ``sampling_distortion`` at every corner (row ``sampling_distortion``, THD of harmonics 2 to
+       5 at -80 dB or less, h2 and h3 printed).
    * - 25
      - ``make`` ran 405 s silently, then printed netlister start-up text and 41 centroid lines.
        The README called the array drawn beside signoff lines saying "met on the schematic".

@@ -16,7 +16,7 @@ xvmid vmid nb_vmid vdda vss sar_vmid
 xboot vin vin_s vg smp rst hold vdda vss sar_boot
 
 * TOP-PLATE SWITCHES AND COMPARATOR
-xtop dac_top dac_lsb cmp_ref vmid rst vdda vss sar_topsw
+xtop dac_top dac_lsb cmp_ref vmid rst smp vdda vss sar_topsw
 xcmp dac_top cmp_ref clkc cmp nb_cmp vdda vss sar_cmp
 
 * CAPACITOR ARRAY
