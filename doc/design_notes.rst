@@ -428,7 +428,7 @@ Fourth attempt. The reviewers expected the classic bootstrap to keep every termi
 VDDA by construction. It does so for every device but the cascode of the gate reset (M35, the
 Abo-Gray M7). At the cut its drain is at ``vin`` plus about 0.93 VDDA, and as M36 pulls its source
 down it conducts with its source no higher than VDDA less a threshold, so it sees ``vin`` plus a
-threshold and more: 2.84 V at tt after a sample at VREF (``stress``, 0.84 V over the supply). Every
+threshold and more: 2.84 V at tt after a sample at VREF (``stress``, 1.04 V over the supply). Every
 other device of ``sar_boot`` stays within the supply plus 0.1 V, and the drivers are unchanged at
 1.9993 V.
 
@@ -444,7 +444,7 @@ landed.
 The bound on M35 needs a floating-domain control that takes ``xg`` to ``cap_top`` at the cut, so that
 ``vg`` can be emptied into ``cap_bot`` before it is grounded. Every such control found needs either
 a second bootstrapped node or a regenerative loop in the floating domain, so it is left for the
-drawing of ``sar_boot``. The row stays on the pending list with 0.84 V over the supply at tt.
+drawing of ``sar_boot``. The row stays on the pending list with 1.04 V over the supply at tt.
 
 First code after power-up
 -------------------------
@@ -510,5 +510,12 @@ the analog power at tt from 2.01 to 2.32 uW (``power``).
   point, where leakage could let it droop.
 - The larger gate load of the switches moved their injection, and the ``cmp_ref`` switch is set
   again to W = 7.8 um from ``track`` at the three corners.
+- The first inverter of the wider buffer (W = 6 and 3 um) loaded ``rst`` so much that, in
+  ``power_up`` at ss_cold, the controller's buffer held ``rst`` at only 0.646 V with the logic
+  supply at 0.81 V, under the bench's 80 % of the supply. The buffer is now a taper of three
+  inverters from a minimum one, and ``rst`` sees the load it saw before.
+- With M13 and M14 both open at the cut, the node between them and M6 floated, and the rise of
+  ``rst_b`` lifted it to 2.01 V across M6 at tt (``stress``). M19, on ``rst_c``, ties it to VDDA
+  from just before M6 turns off.
 - ``sar_boot``'s copy of the ``rst`` buffer follows the new sizes and carries 600 fF (C6) with its
   gate load, twice the load of ``rst_d`` in ``sar_topsw`` as before.

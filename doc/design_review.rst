@@ -234,7 +234,7 @@ They keep the numbers of that review.
      - medium
      - The kicked nodes are gone with the level-driven bootstrap, whose devices all stay within
        the supply plus 0.1 V but the gate-reset cascode, which sees ``vin`` plus a threshold as
-       ``vg`` starts to fall (0.84 V over the supply at tt). The drivers are unchanged. Open after
+       ``vg`` starts to fall (1.04 V over the supply at tt). The drivers are unchanged. Open after
        five attempts, on the pending list.
      - ``stress`` at every corner (row ``device_voltage``).
    * - 21
