@@ -3,11 +3,11 @@ stoat-sar datasheet
 
 stoat-sar is a 10-bit, 100 kS/s successive-approximation ADC hard macro for SKY130, built for
 wearable biopotential and patch-sensor chips. It converts one single-ended input between 0 V and
-VREF, with VREF tied to the analog supply, and its analog blocks draw about 2 uW at 1.8 V. A
+VREF, with VREF tied to the analog supply, and its analog blocks draw about 2.3 uW at 1.8 V. A
 split-segmented capacitor DAC samples on its MSB bottom plates through a bootstrapped switch, and a
 four-bit trim array on the bridge's LSB side is set once in production by the trim procedure.
 
-Every figure below comes from the clean-clone run of ``.ci/run`` started at 08:30 UTC on 2026-12-25, unless
+Every figure below comes from the clean-clone run of ``.ci/run`` started at 16:05 UTC on 2026-12-25, unless
 a line names another run. Its source is given as in
 the sign-off: transistors (whole macro or a block, with the drawn DAC array extracted), schematic,
 or the real-number model fed by block runs at the same corner.
@@ -87,7 +87,7 @@ Timing
 After ``rst_n`` rises the macro converts continuously, one conversion every 12 clock periods. The
 top-plate switches close at the rising edge that starts a conversion, and the input is tracked for
 two periods. The sampling instant is the rising edge two periods later, when ``rst`` opens the
-top-plate switches, and ``sar_boot`` cuts the plates from the input 1.1 to 1.7 ns after it (row ``convert_cut_lag``). The input may
+top-plate switches, and ``sar_boot`` cuts the plates from the input 1.1 to 2.0 ns after it (row ``convert_cut_lag``). The input may
 change from 1 ns after the sampling instant (row ``hold_window``: full-scale steps with 2 ns edges
 starting 1 ns and 5 ns after the instant move no code at any corner). Bits 9 to 0 are decided in
 the next ten periods, and ``code`` with ``valid`` updates at the rising edge that ends the
@@ -112,12 +112,12 @@ value, or the median of the tt samples.
 
 .. include:: datasheet_figures.rst
 
-The analog blocks draw 2.03 uW at tt. Beside them, the reference draws 0.57 uW, the interface
-buffers 0.19 uW, and the controller 1.41 uW (OpenSTA on the synthesised netlist at the ``power`` run's
-switching activity). With the worst SNDR of 59.17 dB (ENOB 9.54, at ff_hot), the Walden figure of
-merit P / (2^ENOB fs) is 27 fJ per conversion step from the analog power, and 54 fJ with the
+The analog blocks draw 2.34 uW at tt. Beside them, the reference draws 0.57 uW, the interface
+buffers 0.19 uW, and the controller 1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's
+switching activity). With the worst SNDR of 59.21 dB (ENOB 9.54, at ff_hot), the Walden figure of
+merit P / (2^ENOB fs) is 31 fJ per conversion step from the analog power, and 59 fJ with the
 reference and the controller added. The controller's layout passes the stock flow with no
-violation, with 0.744 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
+violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
 derate.
 
 Two rows are not met. The device-voltage row: as ``vg`` starts to fall at the cut, the gate-reset

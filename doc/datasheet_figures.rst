@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_table.py from the clean-clone .ci/run of 2026-12-25, 08:30 UTC. Edit the script, not this file.
+.. Written by doc/datasheet_table.py from the clean-clone run of .ci/run started at 16:05 UTC on 2026-12-25. Edit the script, not this file.
 
 .. list-table::
    :header-rows: 1
@@ -24,26 +24,26 @@
      - model and transistors (ff_hot, ss_cold, tt)
    * - SNDR, near-Nyquist sine at -0.5 dBFS, after trim, with mismatch
      - 59.2
-     - 60
-     - 60.9
+     - 60.1
+     - 61
      - dB
      - model (ff_hot, ss_cold, tt)
    * - SFDR of the same sine
-     - 69.7
-     - 76.1
-     - 80.1
+     - 71.7
+     - 77.6
+     - 79.4
      - dB
      - model (ff_hot, ss_cold, tt)
    * - DNL at the trim procedure's code
+     - 0.141
      - 0.172
-     - 0.172
-     - 0.265
+     - 0.203
      - LSB
      - model, nominal devices (ff_hot, ss_cold, tt)
    * - 32-code boundary step error, trimmed
      - 0.0843
      - 0.0843
-     - 0.114
+     - 0.101
      - LSB
      - extracted array with drivers (ff_hot, ss_cold, tt)
    * - 32-code boundary step error, trim code 8
@@ -53,15 +53,15 @@
      - LSB
      - extracted array with drivers (ff_hot, ss_cold, tt)
    * - MSB-level INL with mismatch
-     - 0.0954
-     - 0.212
-     - 0.343
+     - 0.117
+     - 0.185
+     - 0.385
      - LSB
      - transistors, extracted array (ff_hot, ss_cold, tt)
    * - Sampling error after a full-scale step through 1 kOhm
-     - 0.0576
-     - 0.108
-     - 0.279
+     - 0.0358
+     - 0.0358
+     - 0.184
      - LSB
      - transistors, extracted array (ff_hot, ss_cold, tt)
    * - Comparator input-referred noise (estimate from .noise)
@@ -77,11 +77,29 @@
      - mV
      - schematic (ff_hot, ss_cold, tt)
    * - Delay from the sampling instant to the plates cut
-     - 1.13
-     - 1.23
-     - 1.72
+     - 1.15
+     - 1.42
+     - 1.95
      - ns
      - whole macro (ff_hot, ss_cold, tt)
+   * - Smallest Vgs of the sampling switch at a sampling instant, over the supply
+     - 0.927
+     - 0.936
+     - 0.936
+     - 
+     - whole macro (ff_hot, ss_cold, tt)
+   * - First code after power-up and a 100 us reset, error
+     - 0
+     - 0
+     - 0
+     - LSB
+     - whole macro (ff_hot, ss_cold, tt)
+   * - THD of the sampled charge, 46.875 kHz sine (not met at ss_cold, limit -80 dB)
+     - -107
+     - -107
+     - -82.3
+     - dB
+     - front end on transistors, extracted array (ff_hot, ss_cold, tt)
    * - Code error for full-scale steps 1 ns and 5 ns after the sampling instant
      - 0
      - 0
@@ -89,20 +107,20 @@
      - LSB
      - whole macro (ff_hot, ss_cold, tt)
    * - Analog power at 100 kS/s, reference excluded
-     - 2.03
-     - 2.03
-     - 2.03
+     - 2.34
+     - 2.34
+     - 2.34
      - uW
      - whole macro (tt)
    * - Controller power from OpenSTA at the same run's activity
-     - 1.41
-     - 1.41
-     - 1.41
+     - 1.48
+     - 1.48
+     - 1.48
      - uW
      - synthesised controller (tt)
    * - Largest device voltage over the supply (not met, limit 0.1 V)
-     - 0.195
-     - 0.199
-     - 0.233
+     - 0.955
+     - 1.04
+     - 1.04
      - V
      - whole macro (ff_hot, ss_cold, tt)

@@ -67,7 +67,7 @@ nearest to 1 LSB.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, started at 08:30 UTC on
+Every figure below comes from one run of `.ci/run` on a clean clone, started at 16:05 UTC on
 2026-12-25 (`signoff run` on both configurations: SIGNOFF PASS for `sar_dac`, and SIGNOFF OPEN for
 `stoat_sar` on the one row of `signoff/pending`), and matches that run's `spec/table.md`. Every
 bench that holds the DAC array simulates its extraction. The other blocks are schematics with
@@ -80,36 +80,40 @@ and max.
 | `convert_typ`: worst code error of the eight levels, after trim | 2 LSB | 0 |  |  | whole macro, transistors, drawn array |
 | `convert_corners`: the same at every corner | 2 LSB | 0 | 0 | 0 | whole macro, transistors, drawn array |
 | `model_agreement`: model code against the transistors, eight levels | 1 LSB | 0 | 0 | 0 | model and whole macro |
-| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.058 |  | transistors, drawn array |
+| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.156 |  | transistors, drawn array |
 | `comparator_noise` (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
-| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.03 |  |  | whole macro, transistors, drawn array |
-| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.03 (met) |  |  | whole macro, transistors, drawn array |
-| `logic_power`, controller from OpenSTA (uW) | none (printed) | 1.41 |  |  | synthesised controller, the `power` run's activity |
-| `boundary_step`, trim code from the procedure (LSB) | 0.3 LSB | 0.084 | 0.114 | 0.101 | drawn array with drivers, transistors |
-| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.084 | 0.209 | 0.210 | drawn array with drivers, transistors |
+| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.34 |  |  | whole macro, transistors, drawn array |
+| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.34 (met) |  |  | whole macro, transistors, drawn array |
+| `logic_power`, controller from OpenSTA (uW) | none (printed) | 1.48 |  |  | synthesised controller, the `power` run's activity |
+| `boundary_step`, trim code from the procedure (LSB) | 0.3 LSB | 0.084 | 0.092 | 0.101 | drawn array with drivers, transistors |
+| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.084 | 0.204 | 0.210 | drawn array with drivers, transistors |
 | trim code picked by the procedure | | 8 | 9 | 6 | model |
-| `model_dnl`: DNL at the procedure's code (LSB) | 0.5 LSB | 0.172 | 0.172 | 0.265 | model |
-| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.011 | 0 | whole macro |
+| `model_dnl`: DNL at the procedure's code (LSB) | 0.5 LSB | 0.172 | 0.141 | 0.203 | model |
+| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.029 | 0 | whole macro |
 | `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0 | 0.011 | 0 | whole macro |
-| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.122 | 0.108 | 0.125 | whole macro |
+| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.126 | 0.111 | 0.129 | whole macro |
 | `convert_hold`: codes at 0 V and VREF, full-scale steps 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.23 | 1.72 | 1.13 | whole macro |
+| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.42 | 1.95 | 1.15 | whole macro |
+| `convert_min_vgs`: smallest Vgs of the sampling switch at a sampling instant, over the supply | 0.9 | 0.936 | 0.935 | 0.927 | whole macro |
 | `hold_window`: steps with 2 ns edges 1 ns and 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `sampling_error_corners` (LSB) | 0.5 LSB | 0.108 | 0.058 | 0.279 | transistors, drawn array |
-| `track_top_rails` (V) | 0.2 V | 0 | 0.010 | 0 | transistors, drawn array |
-| `track_top_below_vss` (V) | 0.05 V | 0 | 0.010 | 0 | transistors, drawn array |
-| `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.021 | 0.022 | 0.026 | transistors |
+| `sampling_error_corners` (LSB) | 0.5 LSB | 0.036 | 0.156 | 0.184 | transistors, drawn array |
+| `sampling_distortion`: THD of the sampled charge, 46.875 kHz sine at -0.5 dBFS (dB) | -80 dB | -107.5 | -82.3 | -105.3 | front end, transistors, drawn array |
+| `track_top_rails` (V) | 0.2 V | 0 | 0.004 | 0 | transistors, drawn array |
+| `track_top_below_vss` (V) | 0.05 V | 0 | 0.004 | 0 | transistors, drawn array |
+| `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.017 | 0.019 | 0.019 | transistors |
 | `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.00021 | 4.7e-06 | 0.0066 | sar_topsw |
-| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 0.199 | 0.195 | 0.233 | whole macro |
+| `power_up_first_code`: first code after power-up, three levels (LSB) | 1 LSB | 0 | 0 | 0 | whole macro |
+| `power_up_vmid`: `vmid` off VDDA/2 at the release of reset (V) | 0.05 V | 0.015 | 0.013 | 0.023 | whole macro |
+| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 1.04 | 0.95 | 1.02 | whole macro |
 
 The rows from `convert_top_rails` on, and `model_dnl`, are the project's and cover the cases of the
 design review. Rows with 8 mismatch samples give the worst sample, or the sigma where so marked.
 
 | Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| `sndr`, near-Nyquist sine at -0.5 dBFS, after trim (dB) | at least 55 dB | 59.64 | 60.15 | 59.17 | model |
-| `sfdr`, the same sine (dB) | at least 70 dB (stretch) | 71.20 | 72.37 | 69.74 (one sample of 8 missed) | model |
-| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.314 | 0.292 | 0.343 | transistors, drawn array |
+| `sndr`, near-Nyquist sine at -0.5 dBFS, after trim (dB) | at least 55 dB | 59.86 | 60.31 | 59.21 | model |
+| `sfdr`, the same sine (dB) | at least 70 dB (stretch) | 71.66 | 72.38 | 71.80 | model |
+| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.352 | 0.319 | 0.385 | transistors, drawn array |
 | `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 | transistors |
 | `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 | schematic |
 
@@ -117,10 +121,11 @@ The controller's rows run once, without corners:
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| `logic_bench`: failed checks of the testbench around the model (14,632 checks) | 0 | 0 | Verilator |
-| `logic_reset`: outputs unknown after reset (975 checks) | 0 | 0 | Icarus |
+| `logic_bench`: failed checks of the testbench around the model (18,916 checks) | 0 | 0 | Verilator |
+| `logic_reset`: outputs unknown after reset (1,365 checks) | 0 | 0 | Icarus |
+| `logic_reset_levels`: `rst` low or `smp` high in reset, or `smp` outside counts 0 to 2 | 0 | 0 | Icarus |
 | `flow_violations`: routing, DRC, antenna, slew, capacitance and fanout | 0 | 0 | stock OpenROAD flow, sky130hd |
-| `slack_slow`: worst setup or hold slack, 5 % derate (ns) | at least 0 | 0.744 | OpenSTA, ss_n40C_1v60 |
+| `slack_slow`: worst setup or hold slack, 5 % derate (ns) | at least 0 | 0.738 | OpenSTA, ss_n40C_1v60 |
 | `slack_fast`: the same at the fast corner (ns) | at least 0 | 0.105 | OpenSTA, ff_100C_1v95 |
 
 The array alone (`signoff/sar_dac.toml`, same run) ended SIGNOFF PASS: no DRC error in KLayout
@@ -149,48 +154,55 @@ each of their sampling instants.
 | 735 | 1.29287 | 735 | 735 | 735 |
 | 1015 | 1.78506 | 1015 | 1015 | 1015 |
 
-Power at tt in the `power` run: 2.03 uW in the analog blocks, 0.57 uW from the reference, 0.19 uW in
-the kit buffers and delay cells of the controller interface, and 1.41 uW in the controller from
-OpenSTA at the run's switching activity (a synthesised netlist without clock tree or wiring). With
-the worst SNDR of 59.17 dB (ENOB 9.54), the Walden figure of merit is 27 fJ per conversion step from
-the analog power, and 54 fJ with the reference and the controller added.
+Power at tt in the `power` run: 2.34 uW in the analog blocks, 0.57 uW from the reference, 0.19 uW in
+the kit buffers of the controller interface, and 1.48 uW in the controller from OpenSTA at the run's
+switching activity (a synthesised netlist without clock tree or wiring). With the worst SNDR of
+59.21 dB (ENOB 9.54), the Walden figure of merit is 31 fJ per conversion step from the analog power,
+and 59 fJ with the reference and the controller added. The analog power rose from 2.03 uW with the
+floating gate of the top-plate switches and its wider `rst` buffers (see the design notes).
 
-Not met, and listed in `signoff/pending` with its figures: `device_voltage` (a plate held at a
-rail is pushed about 0.2 V past it when a large group of plates switches, so two devices of each
-driver see about 2 V for a moment, and the kick of the cut lifts two nodes of `sar_boot` about
-0.2 V past VDDA; three attempts are recorded in the design notes). The pending list also holds two
-items of the project: the isolated p-wells of the sampling switches are not drawn, and the trim
-steps are uneven (the trim code moves the LSB segment non-monotonically, see the design notes and
-`doc/trim_sweep.rst`).
+Reset: hold `rst_n` low for 100 us after the supplies are up, so that `vmid` has settled. The
+`power_up` bench ramps the supplies from 0 V in 10 us and releases reset 100 us later, and the
+first code reads exactly at every corner for inputs near VSS, at mid-scale and near VREF.
+
+Not met, and listed in `signoff/pending` with its figures: `device_voltage`. As `vg` starts to fall
+at the cut, the gate-reset cascode of the level-driven bootstrap sees `vin` plus a threshold for a
+fraction of a nanosecond (2.84 V at tt after a sample at VREF), and a plate held at a rail is
+pushed about 0.2 V past it when a large group of plates switches. Five attempts are recorded in the
+design notes. The pending list also holds two items of the project: the well diodes of the isolated
+p-wells are in the schematics but left out of the netlist, because the kit's model stops ngspice
+at zero bias, and the wells are not drawn; and the trim steps are uneven (the trim code moves the
+LSB segment non-monotonically, see the design notes and `doc/trim_sweep.rst`).
 
 Run time of each bench in that run, one thread a run, with every one of the 8 cores busy. The
-whole `.ci/run` took 14.6 minutes of wall time and about 94 core-minutes of simulation, the four
-planted faults included (about 7 core-minutes), so it fits the 120 minutes of a 2-core machine.
-A later clean-clone run on a busier machine gave the same figures in 19.2 minutes, with the longest
-runs about 20 to 50 % slower (`convert` 5.1 minutes, `boundary` 3.2, `hold` 2.3). Every bench's
-time-out is about twice its longest run in that slower run.
+whole `.ci/run` took 27.0 minutes of wall time and about 151 core-minutes of CPU, the four
+planted faults included (about 4 core-minutes of simulation), so it fits the 120 minutes of a
+2-core machine. Every bench's time-out is about twice its longest run.
 
 | Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
-| `boundary` | 3 | 2.8 min | 7.3 |
+| `boundary` | 3 | 3.8 min | 10.2 |
 | `cmp_noise` | 3 | 0.0 min | 0.0 |
-| `cmp_offset` | 24 | 0.2 min | 3.4 |
-| `convert` | 3 | 4.2 min | 12.3 |
-| `flow` | 1 | 1.6 min | 1.6 |
-| `hold` | 3 | 1.5 min | 4.1 |
+| `cmp_offset` | 24 | 0.2 min | 3.8 |
+| `convert` | 3 | 5.6 min | 16.4 |
+| `flow` | 1 | 2.0 min | 2.0 |
+| `hold` | 3 | 1.8 min | 4.9 |
 | `logic` | 1 | 0.2 min | 0.2 |
-| `model` | 3 | 1.3 min | 3.4 |
-| `power` | 1 | 1.7 min | 1.7 |
-| `sndr` | 24 | 1.2 min | 26.0 |
-| `stress` | 3 | 1.4 min | 3.6 |
+| `model` | 3 | 1.3 min | 3.7 |
+| `power` | 1 | 2.5 min | 2.5 |
+| `power_up` | 3 | 9.0 min | 26.5 |
+| `sampling_distortion` | 3 | 3.4 min | 9.4 |
+| `sndr` | 24 | 1.6 min | 31.9 |
+| `stress` | 3 | 1.2 min | 3.6 |
 | `topsw_leak` | 3 | 0.0 min | 0.0 |
-| `track` | 3 | 1.1 min | 3.1 |
+| `track` | 3 | 1.7 min | 4.4 |
 | `vmid` | 24 | 0.0 min | 0.2 |
-| `weights` | 24 | 1.0 min | 20.5 |
-| faults (`track`, `model`, `logic`) | 7 | 1.2 min | 6.7 |
+| `weights` | 24 | 1.4 min | 24.8 |
+| faults (`track`, `model`, `logic`) | 4 | 1.3 min | 3.8 |
 
-A whole-macro `convert` run (block runs, trim procedure, transistors and the model) took 4.1 to
-4.2 minutes a corner, within the plan's 5 minutes.
+A whole-macro `convert` run (block runs, trim procedure, transistors and the model) took 5.3 to
+5.6 minutes a corner on the busy machine, near the plan's 5 minutes. Each power-up of `power_up`
+simulates 110 us of reset with the clock running, about 3 minutes.
 
 ## Building and testing
 
