@@ -4,9 +4,9 @@ Crossings
 Beyond the three sign-off corners, every block's short benches were run once at the crossings
 that the specification's ranges allow, with the drawn array extracted and the other blocks as
 schematics. The command was ``make crossings`` (``benches/crossings.py`` over
-``benches/crossings.toml``), run on 2026-12-25 on the tree of the commit that adds this table, with
-the trim units of the array in columns of their own and the model and trim procedure in place. It writes the same table, with
-signoff's own verdict words, to ``build/crossings/table.md``.
+``benches/crossings.toml``), run again on 2026-12-25 with the level-driven bootstrap and the
+floating-gate top-plate switches, on the cells of the clean-clone run that the README quotes. It
+writes the same table, with signoff's own verdict words, to ``build/crossings/table.md``.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -57,11 +57,11 @@ the sigma for the comparator offset).
      - ff_rc_high
    * - ``sampling_error``
      - LSB (at most 0.5)
-     - 0.0576072
-     - 0.384549
-     - 0.0545453
-     - 0.335345
-     - 0.191779
+     - 0.155982
+     - 0.248578
+     - 0.178878
+     - 0.233845
+     - 0.283822
    * - ``comparator_noise``
      - mV rms (at most 0.6)
      - 0.1473341
@@ -71,35 +71,35 @@ the sigma for the comparator offset).
      - 0.3140071
    * - ``boundary_step``
      - LSB (at most 0.3)
-     - 0.1138
-     - 0.0907
-     - 0.0951
-     - 0.1743
+     - 0.0918
+     - 0.1333
+     - 0.1643
+     - 0.1628
      - 0.0838
    * - ``boundary_untrimmed``
      - LSB (no limit)
-     - 0.2092
+     - 0.2044
      - 0.2045
-     - 0.1648
+     - 0.1643
      - 0.2017
-     - 0.1552
+     - 0.1553
    * - ``sampling_error_corners``
      - LSB (at most 0.5)
-     - 0.0576072
-     - 0.384549
-     - 0.0545453
-     - 0.335345
-     - 0.191779
+     - 0.155982
+     - 0.248578
+     - 0.178878
+     - 0.233845
+     - 0.283822
    * - ``track_top_rails``
      - V (at most 0.2)
-     - 0.0100396
+     - 0.00396502
      - 0
      - 0
      - 0
      - 0
    * - ``track_top_below_vss``
      - V (at most 0.05)
-     - 0.0100396
+     - 0.00396502
      - 0
      - 0
      - 0
@@ -107,17 +107,17 @@ the sigma for the comparator offset).
    * - ``topsw_leak``
      - LSB (at most 0.1)
      - 4.65147e-06
-     - 0.0092954
-     - 0.0144547
+     - 0.0092901
+     - 0.0144546
      - 4.65147e-06
-     - 0.00655874
+     - 0.00655273
    * - ``track_vmid``
      - V (at most 0.05)
-     - 0.021878
-     - 0.0231654
-     - 0.022729
-     - 0.016625
-     - 0.0319417
+     - 0.0185167
+     - 0.017234
+     - 0.0182291
+     - 0.0127618
+     - 0.0228676
    * - ``cmp_offset_sigma``
      - mV (no limit)
      - 3.912871
@@ -141,29 +141,29 @@ the sigma for the comparator offset).
      - 0
    * - ``device_voltage``
      - V (at most 0.1)
-     - 0.1947 (missed)
-     - 0.1794 (missed)
-     - 0.1792 (missed)
-     - 0.1738 (missed)
-     - 0.2329 (missed)
+     - 0.9547 (missed)
+     - 0.9188 (missed)
+     - 0.9323 (missed)
+     - 0.9629 (missed)
+     - 1.0245 (missed)
    * - ``convert_typ``
      - LSB (at most 2)
      - not run
-     - 1
+     - 0
      - not run
      - not run
      - not run
    * - ``convert_corners``
      - LSB (at most 2)
      - not run
-     - 1
+     - 0
      - not run
      - not run
      - not run
    * - ``model_agreement``
      - LSB (at most 1)
      - not run
-     - 1
+     - 0
      - not run
      - not run
      - not run
@@ -177,7 +177,7 @@ the sigma for the comparator offset).
    * - ``convert_lsb_rails``
      - V (at most 0.2)
      - not run
-     - 0.1022
+     - 0.1065
      - not run
      - not run
      - not run
@@ -191,7 +191,14 @@ the sigma for the comparator offset).
    * - ``convert_cut_lag``
      - ns (at most 2.5)
      - not run
-     - 1.246
+     - 1.436
+     - not run
+     - not run
+     - not run
+   * - ``convert_min_vgs``
+     - of VDDA (at least 0.9)
+     - not run
+     - 0.929
      - not run
      - not run
      - not run
@@ -204,11 +211,12 @@ the sigma for the comparator offset).
      - not run
 
 Every row that holds at the three corners also holds at the crossings. The one row that misses is
-the one that misses at the corners too and is on the pending list: ``device_voltage``, 0.174 to
-0.233 V over the supply at every crossing, set by the cut of ``sar_boot`` and by the plates that a
-switching group pushes past a rail (see the design notes). The highest sampling error, 0.385 LSB at
-ff_lowv_hot, is within its 0.5 LSB. ``boundary`` ran the trim procedure on the model at each
-crossing, and the trimmed step is within 0.175 LSB everywhere. At ff_lowv_hot the model's codes of
-the eight levels differ from the transistors' by 1 LSB, at the row's limit, and every transistor
-code is within 1 LSB of ideal. No block stopped working at a crossing, so no crossing was added as a
-row. ``weights``, ``sndr`` and ``power`` were not run at the crossings.
+the one that misses at the corners too and is on the pending list: ``device_voltage``, 0.92 to
+1.02 V over the supply at every crossing, set by the gate-reset cascode of ``sar_boot`` at the cut
+(see the design notes). The highest sampling error, 0.284 LSB at ff_rc_high, is within its
+0.5 LSB. ``boundary`` ran the trim procedure on the model at each crossing, and the trimmed step is
+within 0.165 LSB everywhere. At ff_lowv_hot every code of the eight levels is exact and agrees with
+the model, the cut lag is 1.44 ns and the smallest gate drive of the sampling switch is 92.9 % of
+the supply. No block stopped working at a crossing, so no crossing was added as a row.
+``weights``, ``sndr``, ``power``, ``power_up`` and ``sampling_distortion`` were not run at the
+crossings.

@@ -55,16 +55,17 @@ with ``vg`` on its gate) at the instant ``rst`` falls through half the supply, j
 Results
 -------
 
-We ran ``make slow-input`` on 2026-12-25 with the level-driven bootstrap. The three corners ran at
-once, one ngspice thread each, and took about 11 minutes of wall time. Every row was met at every
-corner.
+We ran ``make slow-input`` on 2026-12-25 on the cells of the clean-clone run that the README
+quotes (the level-driven bootstrap and the floating-gate top-plate switches). The three corners ran
+at once, one ngspice thread each, and took about 12 minutes of wall time. Every row was met at
+every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Trim code
-     - Walk errors (LSB)
+     - Walk samples 1 LSB low
      - Below VSS
      - Above VREF
      - Recovery
@@ -72,32 +73,33 @@ corner.
      - Vgs above VREF (V)
    * - tt
      - 8
-     - -1 at sample 10, else 0
+     - 0, 7, 8, 10, 12 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.723 to 1.757
-     - 1.681
+     - 1.716 to 1.767
+     - 1.680
    * - ss_cold
      - 9
-     - -1 at samples 0, 10 and 22, else 0
+     - 0, 7, 8, 10, 12, 19, 20 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.548 to 1.591
-     - 1.510
+     - 1.545 to 1.591
+     - 1.509
    * - ff_hot
      - 6
-     - -1 at sample 10, else 0
+     - 0, 7, 8, 10 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.892 to 1.948
+     - 1.884 to 1.950
      - 1.828
 
-Each walk error is an input at most 0.15 LSB above a code boundary, read as the code below (259.05
-LSB read 258 at every corner). The smallest gate drive of the sampling switch for an in-range input
-was 95.6 % of the supply or more at every corner, and the input 0.1 V over VREF still had 92.3 % at
-ff_hot, where the edge-kicked bootstrap had stalled at
-Vgs 1.67 V and read 710. The whole table of each corner is in ``build/slow_input/table.md`` after
-the run.
+Every other sample read its ideal code. Each low sample is an input at most 0.25 LSB above a code
+boundary, read as the code below (259.05 LSB read 258 at every corner), so the walks show an offset
+of about -0.25 LSB at these codes. The smallest gate drive of the
+sampling switch for an in-range input was 95.2 % of the supply or more at every corner, and the
+input 0.1 V over VREF still had 92.3 % at ff_hot, where the edge-kicked bootstrap had stalled at Vgs
+1.67 V and read 710. The whole table of each corner is in ``build/slow_input/table.md`` after the
+run.
