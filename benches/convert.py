@@ -66,7 +66,7 @@ try:
         if not later:
             raise MeasureError(f"vg stays high after the sampling instant at {instant:g} s")
         cut_lags.append(later[0] - instant)
-    vgs = sampling_vgs(time, column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"), vdd / 2)
+    vgs = sampling_vgs(time, rst, column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"), vdd / 2)
 except MeasureError as problem:
     sys.exit(f"convert: {problem}")
 

@@ -95,12 +95,14 @@ print(report_vgs(vgs, vdd))
 # The isolated p-wells sit in a deep n-well at vdda. Their diodes are drawn in the schematics but left out of
 # the netlist (see the design notes on the kit's well diodes), so the forward current is worked out here from
 # the kit's pw2dn parameters: js 1.4693e-17 A per square um, jsw 7.41e-18 A per um, n 1.0791, eg 1.17 eV,
-# xti 3, measured at 30 C.
-WELLS = {"xdut.xana.vin_s": (10 + 32 * 9, 14 + 32 * 12), "xdut.xana.xboot.cap_bot": (24, 20)}
+# xti 3, measured at 30 C. Areas and perimeters are those of D1, D2 and D4 of sar_boot and D1 of the 32
+# sampling sar_drv.
+WELLS = {"xdut.xana.vin_s": (10 + 32 * 9, 14 + 32 * 12), "xdut.xana.xboot.vg_cas": (6, 10),
+         "xdut.xana.xboot.clamp": (4, 8)}
 kelvin, reference = corner.temp + 273.15, 30 + 273.15
 thermal = 8.617333e-5 * kelvin
 scale = (kelvin / reference) ** (3 / 1.0791) * math.exp((kelvin / reference - 1) * 1.17 / (1.0791 * thermal))
-worst_forward, worst_current, worst_well = -vdd, 0.0, None
+worst_forward, worst_current = -vdd, 0.0
 try:
     supply = column(table, "v(vdda)")
     for node, (area, perimeter) in WELLS.items():
@@ -109,7 +111,7 @@ try:
         current = (1.4693e-17 * area + 7.41e-18 * perimeter) * scale * (math.exp(forward / (1.0791 * thermal)) - 1)
         print(f"well {node}: {area} square um, {perimeter} um, {forward:.4f} V forward at worst, {current:.3g} A")
         if forward > worst_forward:
-            worst_forward, worst_current, worst_well = forward, current, node
+            worst_forward, worst_current = forward, current
 except MeasureError as problem:
     sys.exit(f"stress: {problem}")
 print(f"well_forward_v = {worst_forward:.4f}")

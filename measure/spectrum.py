@@ -25,9 +25,9 @@ class Spectrum:
     spur_order: int | None  # harmonic order of that bin, if it is one
 
 
-def check_sampling(points, cycles):
-    if points < MIN_POINTS:
-        raise MeasureError(f"{points} points, {MIN_POINTS} at least")
+def check_sampling(points, cycles, least=MIN_POINTS):
+    if points < least:
+        raise MeasureError(f"{points} points, {least} at least")
     if not 1 <= cycles <= points / 2 - 1:
         raise MeasureError(f"{cycles} cycles is outside 1 to {points / 2 - 1:g} for {points} points")
     if math.gcd(points, cycles) != 1:
@@ -125,10 +125,7 @@ def distortion(samples, cycles, orders=range(2, 6)):
     a window. Every harmonic needs a bin of its own, away from DC and the fundamental."""
     samples = numpy.asarray(samples, dtype=float)
     points = len(samples)
-    if points < 8:
-        raise MeasureError(f"{points} points are too few for a spectrum")
-    if not 1 <= cycles <= points / 2 - 1 or math.gcd(points, cycles) != 1:
-        raise MeasureError(f"{cycles} cycles in {points} points is not coherent sampling below Nyquist")
+    check_sampling(points, cycles, least=8)
     if not numpy.all(numpy.isfinite(samples)):
         raise MeasureError("the record holds a value that is not finite")
 
