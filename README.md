@@ -177,7 +177,10 @@ LSB segment non-monotonically, see the design notes and `doc/trim_sweep.rst`).
 Run time of each bench in that run, one thread a run, with every one of the 8 cores busy. The
 whole `.ci/run` took 27.0 minutes of wall time and about 151 core-minutes of CPU, the four
 planted faults included (about 4 core-minutes of simulation), so it fits the 120 minutes of a
-2-core machine. Every bench's time-out is about twice its longest run.
+2-core machine. Every bench's time-out is about twice its longest run. A second clean-clone run,
+started at 16:57 UTC from a clone beside the lock folder (so signoff also compared the locked
+limits, PASS), gave the same `spec/values.csv` to the last digit in 21.8 minutes and about 123
+core-minutes.
 
 | Bench | Runs | Longest run | Sum (core-min) |
 |---|---|---|---|
