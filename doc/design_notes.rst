@@ -243,6 +243,92 @@ through the 1 kOhm source while ``cmp_ref`` sees only its hold capacitor. ``trac
 of sampling error at tt and 1.14 LSB at ff_hot. At W = 20 um the step is 7 to 15 mV, and the
 ``cmp_ref`` switch was set to W = 8.1 um from scratch runs of ``track`` at tt, ss_cold and ff_hot.
 
+Floating gate of the top-plate switches
+---------------------------------------
+
+The gate ``rst_d`` of the top-plate switches is charged to VDDA when ``rst`` rises, and then floats
+on C5 to ``vmid`` for the rest of the tracking, because M13, M14 and M19 are all open. Only leakage
+acts on it: the drain of M7 towards ground against the open pull-ups behind M6, and the junctions on
+the node. M14 drives the gate whenever ``smp`` is low, so only the tracking of a conversion counts.
+
+``topsw_float`` runs ``sar_topsw`` alone with an ideal ``vmid`` at VDDA/2 and 1.1 pF on ``dac_top``,
+and holds ``rst`` and ``smp`` high for 16.667 us, two periods of the datasheet's slowest clock
+(120 kHz). It reads the gate drive (``rst_d`` less ``vmid``) and the resistance of M1 (from its gds,
+with ``dac_top`` at ``vmid``) after 1.667 us and 1 ns before ``rst`` falls. ``signoff sim`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drive at 1.667 us
+     - Drive at 16.667 us
+     - Vth of M1
+     - Resistance at 1.667 us
+     - Resistance at 16.667 us
+     - Ratio
+   * - tt
+     - 0.9204 V
+     - 0.9199 V
+     - 0.852 V
+     - 303.0 Ohm
+     - 304.6 Ohm
+     - 1.005
+   * - ss_cold
+     - 0.8258 V
+     - 0.8258 V
+     - 0.898 V
+     - 2535 Ohm
+     - 2540 Ohm
+     - 1.002
+   * - ff_hot
+     - 0.9967 V
+     - 0.9898 V
+     - 0.799 V
+     - 147.7 Ohm
+     - 152.6 Ohm
+     - 1.033
+
+The rise of ``rst`` leaves the gate 7 to 20 mV above VDDA after 1.667 us. At ff_hot the pull-ups out-leak M7, and
+the gate comes to rest 0.2 mV below VDDA and stays there, so the 3.3 % at ff_hot is that excess
+charge bleeding off, not a droop. The gate falls further at the other corners. At ss_cold M1
+conducts below its threshold (the drive is 72 mV short of it), so its resistance rises by about 2 %
+for every millivolt lost, against about 1 % at tt.
+
+Longer trackings ran through the same bench with ``--at track=...``. The resistance ratio was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tracking
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 ms
+     - 1.031
+     - 1.009
+     - 1.033
+   * - 1 ms
+     - 1.198
+     - 1.095
+     - 1.033
+   * - 20 ms
+     - 1.373
+     - 6.01
+     - 1.035
+
+At tt the gate falls by about 32 mV/ms at first and settles about 10 mV below VDDA. At ss_cold it
+falls by about 4.3 mV/ms and has not stopped after 20 ms. After 0.9 s it rests at a drive of
+0.539 V, where the switch is open. At tt the ratio passes 1.1 between 0.3 ms (1.082) and 0.5 ms
+(1.123) of tracking, so the gate alone would allow a clock down to about 7 kHz.
+
+We left ``sar_topsw`` as it is and set the slowest clock at 120 kHz (10 kS/s). The lower bound comes
+from the charge held on ``dac_top`` during the conversion, which leaks for ten periods. ``topsw_leak``
+at ff_hot reads 14.6 pA and 0.0066 LSB over one period at 1.2 MHz, which scales to 0.066 LSB over one
+period at 120 kHz, against the row's 0.1 LSB. That figure is scaled, not run at 120 kHz. The row
+``topsw_float_ron`` holds the ratio at 16.667 us below 1.1 at every corner. A mode that tracks for
+longer than about 0.3 ms would need a keeper on ``rst_d`` or a bound on the tracking in the
+controller.
+
 Ringing on a held node's current
 --------------------------------
 
