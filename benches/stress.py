@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from simulate import ROOT, Corner, deck_head, macro_drive, macro_transient, run
-from measure.stress import (device_stress, instance_nodes, logical_lines, over_supply, parse_subckt, saved_nodes,
-                            split_instance, worst_stress)
+from measure.stress import (device_stress, instance_nodes, junction_forward, logical_lines, over_supply, parse_subckt,
+                            saved_nodes, split_instance, worst_junction, worst_stress)
 from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, read_table
 
@@ -20,15 +20,18 @@ vdd = corner.vdd
 
 # INPUT SCHEDULE
 # Full-scale steps both ways, 1 ns after a sampling instant and 5 ns after tracking starts, where the
-# bootstrap and the plates move most.
+# bootstrap and the plates move most, first within the range and then to 0.1 V beyond each rail.
 first_sample = 2 * PERIOD
-instants = [first_sample + index * CONVERSION + LATENCY for index in range(3)]
+instants = [first_sample + index * CONVERSION + LATENCY for index in range(5)]
+over, under = vdd + 0.1, -0.1
 steps = [(instants[0] + 1e-9, 0.0, vdd), (instants[1] - 2 * PERIOD + 5e-9, vdd, 0.0),
-         (instants[2] - 2 * PERIOD + 5e-9, 0.0, vdd), (instants[2] + 1e-9, vdd, 0.0)]
+         (instants[2] - 2 * PERIOD + 5e-9, 0.0, vdd), (instants[2] + 1e-9, vdd, 0.0),
+         (instants[3] - 2 * PERIOD + 5e-9, 0.0, over), (instants[3] + 1e-9, over, under),
+         (instants[4] - 2 * PERIOD + 5e-9, under, over), (instants[4] + 1e-9, over, under)]
 points = [(0.0, 0.0)]
 for start, before, after in steps:
     points += [(start, before), (start + EDGE, after)]
-stop = instants[2] + CONVERSION - 2 * PERIOD
+stop = instants[-1] + CONVERSION - 2 * PERIOD
 pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 # DEVICES AND THEIR NODES
@@ -60,6 +63,8 @@ try:
             devices += instance_nodes(f"xdut.xana.{name}", ports, connections, inside)
 except (MeasureError, StopIteration, OSError) as problem:
     sys.exit(f"stress: cannot list the devices: {problem}")
+# The well diodes are rated to their breakdown (16 V in the kit's model), so only their forward bias is checked.
+transistors = [device for device in devices if device[1] != "diode"]
 nodes = saved_nodes(devices)
 saved = [f"v({node})" for node in nodes]
 
@@ -76,8 +81,11 @@ run(corner, "stress", deck)
 
 try:
     table = read_table(corner.folder / "stress.txt")
-    volts, device, pair, when = worst_stress(table, devices, start=RELEASE)
-    ranked = sorted(((*device_stress(table, each, RELEASE), each[0]) for each in devices), reverse=True)
+    volts, device, pair, when = worst_stress(table, transistors, start=RELEASE)
+    ranked = sorted(((*device_stress(table, each, RELEASE), each[0]) for each in transistors), reverse=True)
+    forward, biased, junction, biased_when = worst_junction(table, devices, start=RELEASE)
+    junctions = sorted(((*found, each[0]) for each in devices
+                        if (found := junction_forward(table, each, RELEASE)) is not None), reverse=True)
     vgs = sampling_vgs(table["time"], column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"),
                        vdd / 2)
 except MeasureError as problem:
@@ -89,16 +97,19 @@ for each_volts, each_pair, each_when, each_name in ranked[:10]:
 print(f"largest_v = {volts:.4f}")
 print(f"largest at {device}, {pair}, {when * 1e6:.4f} us")
 print(f"over_supply_v = {over_supply(volts, vdd):.4f}")
+print("The five largest forward biases:")
+for each_volts, each_junction, each_when, each_name in junctions[:5]:
+    print(f"{each_name:28} {each_junction:13} {each_volts:7.4f} V at {each_when * 1e6:.4f} us")
+print(f"worst junction at {biased}, {junction}, {biased_when * 1e6:.4f} us")
+print(f"junction_forward_v = {forward:.4f}")
 print(report_vgs(vgs, vdd))
 
-# WELL JUNCTIONS
-# The isolated p-wells sit in a deep n-well at vdda. Their diodes are drawn in the schematics but left out of
-# the netlist (see the design notes on the kit's well diodes), so the forward current is worked out here from
-# the kit's pw2dn parameters: js 1.4693e-17 A per square um, jsw 7.41e-18 A per um, n 1.0791, eg 1.17 eV,
-# xti 3, measured at 30 C. Areas and perimeters are those of D1, D2 and D4 of sar_boot and D1 of the 32
-# sampling sar_drv.
-WELLS = {"xdut.xana.vin_s": (10 + 32 * 9, 14 + 32 * 12), "xdut.xana.xboot.vg_cas": (6, 10),
-         "xdut.xana.xboot.clamp": (4, 8)}
+# WELL CURRENT
+# The isolated p-wells sit in a deep n-well at vdda, and their diodes are in the netlist. The worst forward
+# current of each well is worked out from its voltage with the kit's pw2dn parameters: js 1.4693e-17 A per
+# square um, jsw 7.41e-18 A per um, n 1.0791, eg 1.17 eV, xti 3, measured at 30 C. Areas and perimeters are
+# those of D1 and D2 of sar_boot and D1 of the 32 sampling sar_drv.
+WELLS = {"xdut.xana.vin_s": (32 * 9, 32 * 12), "xdut.xana.xboot.vin_w": (10, 14), "xdut.xana.xboot.vg_cas": (12, 14)}
 kelvin, reference = corner.temp + 273.15, 30 + 273.15
 thermal = 8.617333e-5 * kelvin
 scale = (kelvin / reference) ** (3 / 1.0791) * math.exp((kelvin / reference - 1) * 1.17 / (1.0791 * thermal))

@@ -11,7 +11,7 @@ vlsb lsb 0 0
 ctop top 0 1.1p
 
 * TRACKING
-* Two periods of the slowest clock in the datasheet (120 kHz). smp follows rst by 10 ns at both edges.
+* Ten times the two periods of tracking at 1.2 MHz. smp follows rst by 10 ns at both edges.
 .param track=16.667u
 vrst rst_in 0 pwl(0 0 50n 0 51n {vdd} {track+50n} {vdd} {track+51n} 0)
 vsmp smp_in 0 pwl(0 0 60n 0 61n {vdd} {track+60n} {vdd} {track+61n} 0)

@@ -101,15 +101,11 @@ C {lab_pin.sym} 980 900 0 0 {name=l52 lab=vss}
 T {minimum} 920 950 0 0 0.2 0.2 {}
 
 T {DEEP N-WELL} 0 1040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/diode.sym} 0 1200 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=9 perim=12 spiceprefix=X spice_ignore=true}
+C {sky130_fd_pr/diode.sym} 0 1200 0 0 {name=D1 model=model__parasitic__diode_pw2dn_noresistor area=9 perim=12 spiceprefix=""}
 C {lab_pin.sym} 0 1230 0 0 {name=l53 lab=vin_s}
 C {lab_pin.sym} 0 1170 0 0 {name=l54 lab=vdda}
-T {p-well of M1, 3 by 3 um. Left out of the netlist with D2, see the design notes on the kit's well diodes} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 320 1200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=30 perim=22 spiceprefix=X spice_ignore=true}
+T {p-well of M1, 3 by 3 um} -40 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 320 1200 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=30 perim=22 spiceprefix=X}
 C {lab_pin.sym} 320 1230 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 320 1170 0 0 {name=l56 lab=vdda}
 T {deep n-well at vdda round the p-well, 6 by 5 um} 280 1250 0 0 0.2 0.2 {}
-C {capa.sym} 640 1200 0 0 {name=C1 m=1 value=6f}
-C {lab_pin.sym} 640 1170 0 0 {name=l57 lab=vin_s}
-C {lab_pin.sym} 640 1230 0 0 {name=l58 lab=vdda}
-T {junction capacitance of D1 at 0.9 V, from the kit's model} 600 1250 0 0 0.2 0.2 {}

@@ -69,7 +69,7 @@ Operating conditions
      - 25 C
      - 85 C
    * - Clock
-     - 120 kHz
+     -
      - 1.2 MHz
      -
    * - Sample rate (12 clock periods)
@@ -91,9 +91,9 @@ top-plate switches, and ``sar_boot`` cuts the plates from the input 1.1 to 2.0 n
 change from 1 ns after the sampling instant (row ``hold_window``: full-scale steps with 2 ns edges
 starting 1 ns and 5 ns after the instant move no code at any corner). Bits 9 to 0 are decided in
 the next ten periods, and ``code`` with ``valid`` updates at the rising edge that ends the
-conversion, ten periods after its sampling instant. At the slowest clock of 120 kHz the input is
-tracked for 16.7 us while the gate of the top-plate switches floats, and their resistance stays
-within 10 % of its value at 1.2 MHz (row ``topsw_float_ron``).
+conversion, ten periods after its sampling instant. The gate of the top-plate switches floats
+while the input is tracked. Held for 16.7 us, ten times the tracking at 1.2 MHz, their resistance
+stays within 10 % of its value after two periods (row ``topsw_float_ron``).
 
 Trim
 ----

@@ -252,8 +252,8 @@ acts on it: the drain of M7 towards ground against the open pull-ups behind M6, 
 the node. M14 drives the gate whenever ``smp`` is low, so only the tracking of a conversion counts.
 
 ``topsw_float`` runs ``sar_topsw`` alone with an ideal ``vmid`` at VDDA/2 and 1.1 pF on ``dac_top``,
-and holds ``rst`` and ``smp`` high for 16.667 us, two periods of the datasheet's slowest clock
-(120 kHz). It reads the gate drive (``rst_d`` less ``vmid``) and the resistance of M1 (from its gds,
+and holds ``rst`` and ``smp`` high for 16.667 us, ten times the tracking of two periods at 1.2 MHz.
+It reads the gate drive (``rst_d`` less ``vmid``) and the resistance of M1 (from its gds,
 with ``dac_top`` at ``vmid``) after 1.667 us and 1 ns before ``rst`` falls. ``signoff sim`` gave:
 
 .. list-table::
@@ -321,13 +321,12 @@ falls by about 4.3 mV/ms and has not stopped after 20 ms. After 0.9 s it rests a
 0.539 V, where the switch is open. At tt the ratio passes 1.1 between 0.3 ms (1.082) and 0.5 ms
 (1.123) of tracking, so the gate alone would allow a clock down to about 7 kHz.
 
-We left ``sar_topsw`` as it is and set the slowest clock at 120 kHz (10 kS/s). The lower bound comes
-from the charge held on ``dac_top`` during the conversion, which leaks for ten periods. ``topsw_leak``
-at ff_hot reads 14.6 pA and 0.0066 LSB over one period at 1.2 MHz, which scales to 0.066 LSB over one
-period at 120 kHz, against the row's 0.1 LSB. That figure is scaled, not run at 120 kHz. The row
-``topsw_float_ron`` holds the ratio at 16.667 us below 1.1 at every corner. A mode that tracks for
-longer than about 0.3 ms would need a keeper on ``rst_d`` or a bound on the tracking in the
-controller.
+We left ``sar_topsw`` as it is. The datasheet gives only the 1.2 MHz clock, so the longest tracking
+is two periods (1.667 us), and the row ``topsw_float_ron`` holds the ratio at ten times that below 1.1
+at every corner. A slower clock is not offered: the charge held on ``dac_top`` leaks through the open
+switch for ten periods of every conversion (``topsw_leak`` reads 14.6 pA at ff_hot, 0.0066 LSB over one
+period at 1.2 MHz), and no conversion was run at a slower clock. A mode that tracks for longer than
+about 0.3 ms would also need a keeper on ``rst_d`` or a bound on the tracking in the controller.
 
 Ringing on a held node's current
 --------------------------------

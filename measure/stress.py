@@ -3,7 +3,8 @@ from itertools import combinations
 
 from .waveform import MeasureError, column
 
-TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom")}
+TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cap": ("top", "bottom"),
+             "diode": ("anode", "cathode")}
 GROUND = {"0", "gnd"}
 
 
@@ -29,12 +30,13 @@ def parse_subckt(text, name):
             ports, inside = words[2:], True
         elif head.startswith(".ends") and inside:
             break
-        elif inside and head.startswith("x"):
+        elif inside and head[0] in "xd":
             model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
             if model is None:
                 continue
             nets = words[1:words.index(model)]
-            kind = "cap" if "cap_" in model else "mos" if "fet" in model else None
+            kind = ("cap" if "cap_" in model else "nmos" if "nfet" in model else "pmos" if "pfet" in model
+                    else "diode" if "diode" in model else None)
             if kind is None or len(nets) != len(TERMINALS[kind]):
                 raise MeasureError(f"{name}: device {words[0]} of model {model} has {len(nets)} nets")
             devices.append((words[0], kind, nets))
@@ -118,3 +120,43 @@ def split_instance(line):
     if len(words) < 3 or not words[0].lower().startswith("x"):
         raise MeasureError(f"not an instance line: {line}")
     return words[0], words[1:-1], words[-1]
+
+
+def junction_forward(table, device, start=0.0):
+    """Largest forward bias of a device's junctions from start on: n+ above its p-well, p+ below its n-well, or
+    a well diode's anode above its cathode. (volts, junction, time), or None for a device without junctions."""
+    name, kind, nodes = device
+    if kind == "cap":
+        return None
+    time = column(table, "time")
+    first = next((index for index, when in enumerate(time) if when >= start), None)
+    if first is None:
+        raise MeasureError(f"the run ends before {start:g} s")
+    waves = [[0.0] * (len(time) - first) if node is None else node_voltage(table, node)[first:] for node in nodes]
+    if kind == "diode":
+        pairs = [("anode-cathode", waves[0], waves[1])]
+    else:
+        drain, _, source, body = waves
+        if kind == "nmos":
+            pairs = [("b-d", body, drain), ("b-s", body, source)]
+        else:
+            pairs = [("d-b", drain, body), ("s-b", source, body)]
+    best = None
+    for label, high, low in pairs:
+        gaps = [a - b for a, b in zip(high, low)]
+        index = max(range(len(gaps)), key=gaps.__getitem__)
+        if best is None or gaps[index] > best[0]:
+            best = (gaps[index], label, time[first + index])
+    return best
+
+
+def worst_junction(table, devices, start=0.0):
+    """The junction with the largest forward bias over all devices: (volts, device, junction, time)."""
+    worst = None
+    for device in devices:
+        found = junction_forward(table, device, start)
+        if found is not None and (worst is None or found[0] > worst[0]):
+            worst = (found[0], device[0], found[1], found[2])
+    if worst is None:
+        raise MeasureError("no device with a junction to check")
+    return worst
