@@ -3,6 +3,7 @@ import sys
 from simulate import Corner, run, trimmed_macro_deck
 from model_runs import level_codes, model_parameters, trim_search
 from measure.codes import DC_LEVELS, errors, ideal_code, level_inputs, read_codes
+from measure.model_params import input_offset_lsb, read
 from measure.timing import nearest, report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, crossings, read_table
 
@@ -77,6 +78,7 @@ models = ["", "", *map(str, model_codes)]
 for label, volts, ideal, code, wrong, model in zip(labels, inputs, ideals, codes, error, models):
     print(f"{label:>8} {volts:9.5f} {ideal:6d} {code:6d} {wrong:6d} {model:>6}")
 print(f"trim_code = {trim_code}")
+print(f"offset_lsb = {input_offset_lsb(read(params), vdd):.4f}")
 print(f"model_step_err_lsb = {model_step_error:.4f}")
 print(f"model_diff_lsb = {max(abs(value) for value in model_diff)}")
 print(f"max_err_lsb = {max(abs(value) for value in error[2:])}")

@@ -2,6 +2,7 @@ import re
 import subprocess
 import sys
 
+import sample_offset
 import weights as weights_bench
 from simulate import ROOT, run
 from measure.model_params import BlockResults, parameters, write
@@ -28,7 +29,8 @@ def printed(text, name):
 
 
 def block_results(corner):
-    """The array's weights, the comparator's offset and noise and the kT/C noise, each from its own run."""
+    """The array's weights, the comparator's offset and noise, the kT/C noise and the charge offset of the
+    sampling, each from its own run."""
     text, schedule = weights_bench.deck(corner)
     run(corner, "weights", text)
     try:
@@ -38,14 +40,16 @@ def block_results(corner):
     offset = run(corner, "cmp_offset", deck_file(corner, "cmp_offset"))
     noise = run(corner, "cmp_noise", deck_file(corner, "cmp_noise"))
     ktc = run(corner, "ktc", deck_file(corner, "ktc"))
+    run(corner, "sample_offset", sample_offset.deck(corner))
     try:
         offset_mv, noise_mv = printed(offset, "offset_mv"), printed(noise, "vn_mv")
         top_uv, hold_uv = printed(ktc, "top_uv"), printed(ktc, "hold_uv")
+        held = sample_offset.held(corner.folder / "sample_offset.txt", corner.vdd)
     except MeasureError as problem:
         sys.exit(f"block runs: {problem}")
     return BlockResults(units=weights.units, bits=weights.bits, segments=weights.segments,
                         bridge_ratio=weights.bridge_ratio, gain=weights.gain, offset_mv=offset_mv, noise_mv=noise_mv,
-                        top_uv=top_uv, hold_uv=hold_uv, temp_c=corner.temp)
+                        top_uv=top_uv, hold_uv=hold_uv, temp_c=corner.temp, held_mv=held * 1e3, vref=corner.vdd)
 
 
 def model_parameters(corner):

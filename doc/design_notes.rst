@@ -604,3 +604,76 @@ the analog power at tt from 2.01 to 2.32 uW (``power``).
   from just before M6 turns off.
 - ``sar_boot``'s copy of the ``rst`` buffer follows the new sizes and carries 600 fF (C6) with its
   gate load, twice the load of ``rst_d`` in ``sar_topsw`` as before.
+
+Charge offset of the top-plate switches
+---------------------------------------
+
+The whole macro read inputs up to about a quarter LSB above a code edge as the code below, while
+the model read them exactly. A whole-macro run at tt, trim code 8, converted 511.1, 511.2, 511.3,
+511.4, 259.1 and 259.2 LSB as 510, 510, 511, 511, 258 and 258. In the last trial of 511.1 LSB,
+``dac_top`` less ``cmp_ref`` read +0.199 mV where the trial called for -0.159 mV, and every
+decision of that run followed the sign of the comparator's input. The offset is therefore in the
+held charge, not in the comparator.
+
+We read it in a block run of ``sar_analog``: one DC input is sampled with the comparator clocked and
+``rst`` falling 0.6 ns after ``clkc`` rises (as the controller does), the plates are then held at one
+trial code, and ``dac_top`` less ``cmp_ref`` is read 3 ns before each decision. The array's own
+weights from ``weights`` predict that reading, and the rest, referred to the input, is the offset.
+Positive values read low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (LSB)
+     - Trial code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 31.5
+     - 32
+     - 0.21
+     - 0.23
+     - 0.14
+   * - 255.5
+     - 256
+     - 0.17
+     - 0.20
+     - 0.10
+   * - 511.5
+     - 512
+     - 0.14
+     - 0.18
+     - 0.05
+   * - 767.5
+     - 768
+     - 0.11
+     - 0.16
+     - 0.00
+   * - 991.5
+     - 992
+     - 0.12
+     - 0.14
+     - -0.03
+
+- The ``cmp_ref`` switch sets it. Narrowing M2 of ``sar_topsw`` moved every level alike, by 0.79 LSB
+  per um at tt, 0.60 at ss_cold and 1.0 at ff_hot, so the width that cancels the mid-scale offset is
+  about 7.6 um at tt, 7.5 um at ss_cold and 7.75 um at ff_hot. No single width keeps every corner and
+  level within about 0.17 LSB, against 0.23 LSB as drawn, so M2 stays at 7.8 um.
+- The comparator adds a little. With ``rst`` falling 50 ns after ``clkc`` rises, the offset at
+  mid-scale was 0.03 LSB lower at tt and 0.065 LSB lower at ff_hot, because the latch reset's
+  kickback is still settling at the sampling instant.
+- ``track`` did not show it. Its reading of the held input at ``rst_d`` near ground gave +0.03 LSB
+  at mid-scale in the same run and still drifted by 0.08 LSB over the next 0.6 ns, since the
+  comparator couples the moving ``dac_top`` into ``cmp_ref``. M2 was sized against that reading.
+
+The offset is kept in the model instead. ``benches/sample_offset.py`` is the block run above at
+511.5 LSB and trial code 512, cut to one sampling and four decisions. ``benches/model_runs.py`` runs it
+with the other block runs, and ``measure/model_params.py`` turns its reading into ``top_offset``, a
+step on the frozen ``dac_top`` of the model. ``convert`` prints it referred to the input as
+``offset_lsb`` (row ``offset_error``, within 0.45 LSB). The level dependence in the table, about 0.1
+LSB from one end of the range to the other, stays outside the model.
+
+With the term in place, ``signoff sim`` of ``convert`` at tt printed ``offset_lsb`` = 0.135, and the
+block run gave 0.180 at ss_cold and 0.038 at ff_hot (``model``, whose DNL did not change). At tt the
+model then read 511.1, 511.3, 511.4, 259.1 and 259.2 LSB as the transistors did, but 511.2 LSB as
+511 where the transistors read 510. Without the term it read four of the six one code high.

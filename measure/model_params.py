@@ -7,6 +7,10 @@ BOLTZMANN = 1.380649e-23
 NOMINAL_TRIM = 8
 TRIM_CODES = 16
 
+# CHARGE OFFSET RUN
+OFFSET_UNITS = 16  # first trial, code 512
+OFFSET_INPUT_LSB = 511.5
+
 
 @dataclass
 class BlockResults:
@@ -20,6 +24,8 @@ class BlockResults:
     top_uv: float  # kT/C noise on dac_top
     hold_uv: float  # kT/C noise on cmp_ref
     temp_c: float
+    held_mv: float  # dac_top less cmp_ref in the first trial of the charge offset run
+    vref: float
 
 
 def ktc_capacitance_ff(noise_uv, temp_c):
@@ -45,6 +51,8 @@ def parameters(blocks):
         raise MeasureError("the bridge ratio or the gain lies outside 0 to 1")
     if min(blocks.bits) <= 0 or min(blocks.units) <= 0 or min(blocks.segments) <= 0:
         raise MeasureError("a unit, LSB or segment weight is not positive")
+    if blocks.vref <= 0:
+        raise MeasureError(f"reference of {blocks.vref} V")
 
     # Every LSB plate reaches dac_top through the one bridge, so the segment's weight at each trim code
     # scales the bridge ratio of code 8.
@@ -60,8 +68,27 @@ def parameters(blocks):
     values["c_track"] = track
     values["c_hold"] = ktc_capacitance_ff(blocks.hold_uv, blocks.temp_c)
     values["offset"] = blocks.offset_mv * 1e-3
+
+    # The array's own weights predict the first trial, so what is left is the charge that the top-plate and
+    # cmp_ref switches leave unequal at the sampling instant, as a step on dac_top.
+    expected = blocks.gain * (sum(blocks.units[:OFFSET_UNITS]) - OFFSET_INPUT_LSB) * blocks.vref / CODES
+    values["top_offset"] = blocks.held_mv * 1e-3 - expected
     values["noise_rms"] = blocks.noise_mv * 1e-3
     values["temp_c"] = blocks.temp_c
+    return values
+
+
+def input_offset_lsb(values, vref):
+    """The dac_top step of the charge offset referred to the input, positive where codes read low."""
+    sampled = sum(values[f"c_unit{index}"] for index in range(UNITS)) + values["c_sample"]
+    return values["top_offset"] * values["c_top"] / sampled * CODES / vref
+
+
+def read(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
     return values
 
 

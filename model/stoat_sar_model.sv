@@ -23,6 +23,7 @@ module stoat_sar_model (
   real c_top;             // dac_top in conversion, with dac_lsb floating behind the bridge
   real c_track;           // dac_top while tracking, for its kT/C noise
   real c_hold;            // hold capacitor on cmp_ref
+  real top_offset;        // V, dac_top less cmp_ref left by the switches at the sampling instant
 
   // COMPARATOR, V
   real offset;            // input offset: cmp rises once dac_top - cmp_ref exceeds it
@@ -67,6 +68,7 @@ module stoat_sar_model (
     c_track = sampled + 60.0 + bridge;
     c_top = c_track - bridge * bridge_ratio[8];
     c_hold = 400.0;
+    top_offset = 0.0;
     offset = 0.0;
     noise_rms = 0.0;
     temp_c = 25.0;
@@ -105,6 +107,7 @@ module stoat_sar_model (
       else if (name == "c_top") c_top = value;
       else if (name == "c_track") c_track = value;
       else if (name == "c_hold") c_hold = value;
+      else if (name == "top_offset") top_offset = value;
       else if (name == "offset") offset = value;
       else if (name == "noise_rms") noise_rms = value;
       else if (name == "temp_c") temp_c = value;
@@ -141,13 +144,13 @@ module stoat_sar_model (
 
   // SAMPLED CHARGE
   // At the sampling instant (rst falling) the MSB units and the sample-only unit hold vin on their plates,
-  // and dac_top and cmp_ref are frozen at vmid with the kT/C noise of their switches. Plates that did not
-  // track (smp low) keep the level of the sample before.
+  // and dac_top and cmp_ref are frozen at vmid with the kT/C noise of their switches and the charge offset
+  // of the switches on dac_top. Plates that did not track (smp low) keep the level of the sample before.
   real vmid, frozen, held = 0.0, cmp_ref, dac_top;
 
   always @(negedge rst) begin
     vmid = vref / 2.0;
-    frozen = vmid + gaussian(ktc(c_track));
+    frozen = vmid + top_offset + gaussian(ktc(c_track));
     cmp_ref = vmid + gaussian(ktc(c_hold));
     if (smp) held = vin;
   end

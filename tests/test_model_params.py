@@ -1,7 +1,10 @@
 import math
+import tempfile
 import unittest
+from pathlib import Path
 
-from measure.model_params import BOLTZMANN, BlockResults, ktc_capacitance_ff, parameters
+from measure.model_params import (BOLTZMANN, OFFSET_INPUT_LSB, OFFSET_UNITS, BlockResults, input_offset_lsb,
+                                  ktc_capacitance_ff, parameters, read, write)
 from measure.waveform import MeasureError
 
 # An array with every capacitance different, in fF
@@ -12,6 +15,8 @@ RATIOS = [0.0340 - 0.0001 * code for code in range(16)]
 TOP = 1100.0
 HOLD = 480.0
 TEMP = 25.0
+VREF = 1.8
+TOP_OFFSET = 0.35e-3  # V on dac_top
 
 
 def blocks(**changes):
@@ -20,10 +25,14 @@ def blocks(**changes):
     lsb = sampled / 1024
     noise = {name: math.sqrt(BOLTZMANN * (TEMP + 273.15) / (capacitance * 1e-15)) * 1e6
              for name, capacitance in (("top", TOP), ("hold", HOLD))}
+
+    # first trial of the charge offset run: the trial plates' charge, less the sampled input, over dac_top
+    trial = (sum(UNITS[:OFFSET_UNITS]) * VREF - sampled * OFFSET_INPUT_LSB * VREF / 1024) / TOP
     values = dict(units=[unit / lsb for unit in UNITS], bits=[bit * RATIOS[8] / lsb for bit in BITS],
                   segments=[sum(BITS) * ratio / lsb for ratio in RATIOS], bridge_ratio=RATIOS[8],
                   gain=sampled / TOP, offset_mv=-2.5, noise_mv=0.3,
-                  top_uv=noise["top"], hold_uv=noise["hold"], temp_c=TEMP)
+                  top_uv=noise["top"], hold_uv=noise["hold"], temp_c=TEMP,
+                  held_mv=(trial + TOP_OFFSET) * 1e3, vref=VREF)
     values.update(changes)
     return BlockResults(**values)
 
@@ -48,6 +57,26 @@ class Parameters(unittest.TestCase):
         for name in ("c_top", "c_unit5", "c_bit3", "c_sample"):
             self.assertAlmostEqual(noisier[name], base[name] / 4, delta=1e-9, msg=name)
 
+    def test_charge_offset_comes_back(self):
+        values = parameters(blocks())
+        self.assertAlmostEqual(values["top_offset"], TOP_OFFSET, delta=1e-9)
+        sampled = sum(UNITS) + SAMPLE
+        self.assertAlmostEqual(input_offset_lsb(values, VREF), TOP_OFFSET * TOP / sampled * 1024 / VREF, delta=1e-9)
+
+    def test_no_charge_offset(self):
+        # a first trial that the weights predict exactly leaves no offset, whatever the array's unit weights
+        held = blocks().held_mv - TOP_OFFSET * 1e3
+        self.assertAlmostEqual(parameters(blocks(held_mv=held))["top_offset"], 0.0, delta=1e-9)
+
+    def test_file_round_trip(self):
+        values = parameters(blocks())
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.params"
+            write(values, path)
+            again = read(path)
+        self.assertEqual(sorted(again), sorted(values))
+        self.assertAlmostEqual(input_offset_lsb(again, VREF), input_offset_lsb(values, VREF), delta=1e-6)
+
     def test_ktc(self):
         self.assertAlmostEqual(ktc_capacitance_ff(64.2, 25.0), 1000, delta=2)
 
@@ -55,7 +84,8 @@ class Parameters(unittest.TestCase):
         segments = blocks().segments
         for changes in ({"units": UNITS[:30]}, {"bits": BITS[:4]}, {"segments": segments[:15]},
                         {"segments": segments[:8] + [-1.0] + segments[9:]}, {"bridge_ratio": 1.2},
-                        {"gain": 1.1}, {"top_uv": 0.0}, {"bits": [1.0, -2.0, 4.0, 8.0, 16.0]}):
+                        {"gain": 1.1}, {"top_uv": 0.0}, {"bits": [1.0, -2.0, 4.0, 8.0, 16.0]},
+                        {"vref": 0.0}):
             with self.assertRaises(MeasureError, msg=str(changes)):
                 parameters(blocks(**changes))
 
