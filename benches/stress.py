@@ -97,6 +97,10 @@ for each_volts, each_pair, each_when, each_name in ranked[:10]:
 print(f"largest_v = {volts:.4f}")
 print(f"largest at {device}, {pair}, {when * 1e6:.4f} us")
 print(f"over_supply_v = {over_supply(volts, vdd):.4f}")
+for cell, marker in (("boot", ".xboot."), ("drv", ".xd"), ("topsw", ".xtop.")):
+    each_volts, each_pair, each_when, each_name = next(entry for entry in ranked if marker in entry[3])
+    print(f"largest in {each_name}, {each_pair}, {each_when * 1e6:.4f} us")
+    print(f"{cell}_over_supply_v = {over_supply(each_volts, vdd):.4f}")
 print("The five largest forward biases:")
 for each_volts, each_junction, each_when, each_name in junctions[:5]:
     print(f"{each_name:28} {each_junction:13} {each_volts:7.4f} V at {each_when * 1e6:.4f} us")

@@ -32,42 +32,43 @@ vlow low_in 0 pwl(0 0 50n 0 51n {vdd} 2600n {vdd} 2601n 0
 vhigh high_in 0 pwl(0 0 12.6u 0 12.601u {vdd} 20.05u {vdd} 20.051u 0)
 xbrst rst_in vss vss vddd vddd rst sky130_fd_sc_hd__buf_4
 xbsmp smp_in vss vss vddd vddd smp sky130_fd_sc_hd__buf_4
-xbbm30 high_in vss vss vddd vddd bm30 sky130_fd_sc_hd__buf_2
-xbbm29 high_in vss vss vddd vddd bm29 sky130_fd_sc_hd__buf_2
-xbbm28 high_in vss vss vddd vddd bm28 sky130_fd_sc_hd__buf_2
-xbbm27 high_in vss vss vddd vddd bm27 sky130_fd_sc_hd__buf_2
-xbbm26 high_in vss vss vddd vddd bm26 sky130_fd_sc_hd__buf_2
-xbbm25 high_in vss vss vddd vddd bm25 sky130_fd_sc_hd__buf_2
-xbbm24 high_in vss vss vddd vddd bm24 sky130_fd_sc_hd__buf_2
-xbbm23 high_in vss vss vddd vddd bm23 sky130_fd_sc_hd__buf_2
-xbbm22 high_in vss vss vddd vddd bm22 sky130_fd_sc_hd__buf_2
-xbbm21 high_in vss vss vddd vddd bm21 sky130_fd_sc_hd__buf_2
-xbbm20 high_in vss vss vddd vddd bm20 sky130_fd_sc_hd__buf_2
-xbbm19 high_in vss vss vddd vddd bm19 sky130_fd_sc_hd__buf_2
-xbbm18 high_in vss vss vddd vddd bm18 sky130_fd_sc_hd__buf_2
-xbbm17 high_in vss vss vddd vddd bm17 sky130_fd_sc_hd__buf_2
-xbbm16 high_in vss vss vddd vddd bm16 sky130_fd_sc_hd__buf_2
-xbbl4 high_in vss vss vddd vddd bl4 sky130_fd_sc_hd__buf_2
-xbbl3 high_in vss vss vddd vddd bl3 sky130_fd_sc_hd__buf_2
-xbbl2 high_in vss vss vddd vddd bl2 sky130_fd_sc_hd__buf_2
-xbbl1 high_in vss vss vddd vddd bl1 sky130_fd_sc_hd__buf_2
-xbbl0 high_in vss vss vddd vddd bl0 sky130_fd_sc_hd__buf_2
-xbbm15 low_in vss vss vddd vddd bm15 sky130_fd_sc_hd__buf_2
-xbbm14 low_in vss vss vddd vddd bm14 sky130_fd_sc_hd__buf_2
-xbbm13 low_in vss vss vddd vddd bm13 sky130_fd_sc_hd__buf_2
-xbbm12 low_in vss vss vddd vddd bm12 sky130_fd_sc_hd__buf_2
-xbbm11 low_in vss vss vddd vddd bm11 sky130_fd_sc_hd__buf_2
-xbbm10 low_in vss vss vddd vddd bm10 sky130_fd_sc_hd__buf_2
-xbbm9 low_in vss vss vddd vddd bm9 sky130_fd_sc_hd__buf_2
-xbbm8 low_in vss vss vddd vddd bm8 sky130_fd_sc_hd__buf_2
-xbbm7 low_in vss vss vddd vddd bm7 sky130_fd_sc_hd__buf_2
-xbbm6 low_in vss vss vddd vddd bm6 sky130_fd_sc_hd__buf_2
-xbbm5 low_in vss vss vddd vddd bm5 sky130_fd_sc_hd__buf_2
-xbbm4 low_in vss vss vddd vddd bm4 sky130_fd_sc_hd__buf_2
-xbbm3 low_in vss vss vddd vddd bm3 sky130_fd_sc_hd__buf_2
-xbbm2 low_in vss vss vddd vddd bm2 sky130_fd_sc_hd__buf_2
-xbbm1 low_in vss vss vddd vddd bm1 sky130_fd_sc_hd__buf_2
-xbbm0 low_in vss vss vddd vddd bm0 sky130_fd_sc_hd__buf_2
+* Driver bits through the macro's delay buffers
+xbbm30 high_in vss vss vddd vddd bm30 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm29 high_in vss vss vddd vddd bm29 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm28 high_in vss vss vddd vddd bm28 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm27 high_in vss vss vddd vddd bm27 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm26 high_in vss vss vddd vddd bm26 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm25 high_in vss vss vddd vddd bm25 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm24 high_in vss vss vddd vddd bm24 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm23 high_in vss vss vddd vddd bm23 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm22 high_in vss vss vddd vddd bm22 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm21 high_in vss vss vddd vddd bm21 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm20 high_in vss vss vddd vddd bm20 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm19 high_in vss vss vddd vddd bm19 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm18 high_in vss vss vddd vddd bm18 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm17 high_in vss vss vddd vddd bm17 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm16 high_in vss vss vddd vddd bm16 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbl4 high_in vss vss vddd vddd bl4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbl3 high_in vss vss vddd vddd bl3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbl2 high_in vss vss vddd vddd bl2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbl1 high_in vss vss vddd vddd bl1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbl0 high_in vss vss vddd vddd bl0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm15 low_in vss vss vddd vddd bm15 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm14 low_in vss vss vddd vddd bm14 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm13 low_in vss vss vddd vddd bm13 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm12 low_in vss vss vddd vddd bm12 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm11 low_in vss vss vddd vddd bm11 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm10 low_in vss vss vddd vddd bm10 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm9 low_in vss vss vddd vddd bm9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm8 low_in vss vss vddd vddd bm8 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm7 low_in vss vss vddd vddd bm7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm6 low_in vss vss vddd vddd bm6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm5 low_in vss vss vddd vddd bm5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm4 low_in vss vss vddd vddd bm4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm3 low_in vss vss vddd vddd bm3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm2 low_in vss vss vddd vddd bm2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm1 low_in vss vss vddd vddd bm1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbbm0 low_in vss vss vddd vddd bm0 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * TRIM CODE 8
 vt3 trim3 0 {vdd}

@@ -50,44 +50,47 @@ xbuf_smp pre_smp vss vss vddd vddd smp sky130_fd_sc_hd__buf_2
 xbuf_clkc clk vss vss vddd vddd clkc sky130_fd_sc_hd__buf_4
 
 * MSB DRIVER BITS
-xbuf_bm30 pre_bm30 vss vss vddd vddd bm30 sky130_fd_sc_hd__buf_2
-xbuf_bm29 pre_bm29 vss vss vddd vddd bm29 sky130_fd_sc_hd__buf_2
-xbuf_bm28 pre_bm28 vss vss vddd vddd bm28 sky130_fd_sc_hd__buf_2
-xbuf_bm27 pre_bm27 vss vss vddd vddd bm27 sky130_fd_sc_hd__buf_2
-xbuf_bm26 pre_bm26 vss vss vddd vddd bm26 sky130_fd_sc_hd__buf_2
-xbuf_bm25 pre_bm25 vss vss vddd vddd bm25 sky130_fd_sc_hd__buf_2
-xbuf_bm24 pre_bm24 vss vss vddd vddd bm24 sky130_fd_sc_hd__buf_2
-xbuf_bm23 pre_bm23 vss vss vddd vddd bm23 sky130_fd_sc_hd__buf_2
-xbuf_bm22 pre_bm22 vss vss vddd vddd bm22 sky130_fd_sc_hd__buf_2
-xbuf_bm21 pre_bm21 vss vss vddd vddd bm21 sky130_fd_sc_hd__buf_2
-xbuf_bm20 pre_bm20 vss vss vddd vddd bm20 sky130_fd_sc_hd__buf_2
-xbuf_bm19 pre_bm19 vss vss vddd vddd bm19 sky130_fd_sc_hd__buf_2
-xbuf_bm18 pre_bm18 vss vss vddd vddd bm18 sky130_fd_sc_hd__buf_2
-xbuf_bm17 pre_bm17 vss vss vddd vddd bm17 sky130_fd_sc_hd__buf_2
-xbuf_bm16 pre_bm16 vss vss vddd vddd bm16 sky130_fd_sc_hd__buf_2
-xbuf_bm15 pre_bm15 vss vss vddd vddd bm15 sky130_fd_sc_hd__buf_2
-xbuf_bm14 pre_bm14 vss vss vddd vddd bm14 sky130_fd_sc_hd__buf_2
-xbuf_bm13 pre_bm13 vss vss vddd vddd bm13 sky130_fd_sc_hd__buf_2
-xbuf_bm12 pre_bm12 vss vss vddd vddd bm12 sky130_fd_sc_hd__buf_2
-xbuf_bm11 pre_bm11 vss vss vddd vddd bm11 sky130_fd_sc_hd__buf_2
-xbuf_bm10 pre_bm10 vss vss vddd vddd bm10 sky130_fd_sc_hd__buf_2
-xbuf_bm9 pre_bm9 vss vss vddd vddd bm9 sky130_fd_sc_hd__buf_2
-xbuf_bm8 pre_bm8 vss vss vddd vddd bm8 sky130_fd_sc_hd__buf_2
-xbuf_bm7 pre_bm7 vss vss vddd vddd bm7 sky130_fd_sc_hd__buf_2
-xbuf_bm6 pre_bm6 vss vss vddd vddd bm6 sky130_fd_sc_hd__buf_2
-xbuf_bm5 pre_bm5 vss vss vddd vddd bm5 sky130_fd_sc_hd__buf_2
-xbuf_bm4 pre_bm4 vss vss vddd vddd bm4 sky130_fd_sc_hd__buf_2
-xbuf_bm3 pre_bm3 vss vss vddd vddd bm3 sky130_fd_sc_hd__buf_2
-xbuf_bm2 pre_bm2 vss vss vddd vddd bm2 sky130_fd_sc_hd__buf_2
-xbuf_bm1 pre_bm1 vss vss vddd vddd bm1 sky130_fd_sc_hd__buf_2
-xbuf_bm0 pre_bm0 vss vss vddd vddd bm0 sky130_fd_sc_hd__buf_2
+* Delay buffers, so that the plates leave the last code of a conversion only once rst has closed the top-plate
+* switches. With plain buffers the plates moved while dac_top still floated, and the sample-only plate, held at
+* ground, was pushed 0.32 V below it (stress, tt).
+xbuf_bm30 pre_bm30 vss vss vddd vddd bm30 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm29 pre_bm29 vss vss vddd vddd bm29 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm28 pre_bm28 vss vss vddd vddd bm28 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm27 pre_bm27 vss vss vddd vddd bm27 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm26 pre_bm26 vss vss vddd vddd bm26 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm25 pre_bm25 vss vss vddd vddd bm25 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm24 pre_bm24 vss vss vddd vddd bm24 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm23 pre_bm23 vss vss vddd vddd bm23 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm22 pre_bm22 vss vss vddd vddd bm22 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm21 pre_bm21 vss vss vddd vddd bm21 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm20 pre_bm20 vss vss vddd vddd bm20 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm19 pre_bm19 vss vss vddd vddd bm19 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm18 pre_bm18 vss vss vddd vddd bm18 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm17 pre_bm17 vss vss vddd vddd bm17 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm16 pre_bm16 vss vss vddd vddd bm16 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm15 pre_bm15 vss vss vddd vddd bm15 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm14 pre_bm14 vss vss vddd vddd bm14 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm13 pre_bm13 vss vss vddd vddd bm13 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm12 pre_bm12 vss vss vddd vddd bm12 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm11 pre_bm11 vss vss vddd vddd bm11 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm10 pre_bm10 vss vss vddd vddd bm10 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm9 pre_bm9 vss vss vddd vddd bm9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm8 pre_bm8 vss vss vddd vddd bm8 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm7 pre_bm7 vss vss vddd vddd bm7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm6 pre_bm6 vss vss vddd vddd bm6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm5 pre_bm5 vss vss vddd vddd bm5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm4 pre_bm4 vss vss vddd vddd bm4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm3 pre_bm3 vss vss vddd vddd bm3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm2 pre_bm2 vss vss vddd vddd bm2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm1 pre_bm1 vss vss vddd vddd bm1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bm0 pre_bm0 vss vss vddd vddd bm0 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * LSB DRIVER BITS
-xbuf_bl4 pre_bl4 vss vss vddd vddd bl4 sky130_fd_sc_hd__buf_2
-xbuf_bl3 pre_bl3 vss vss vddd vddd bl3 sky130_fd_sc_hd__buf_2
-xbuf_bl2 pre_bl2 vss vss vddd vddd bl2 sky130_fd_sc_hd__buf_2
-xbuf_bl1 pre_bl1 vss vss vddd vddd bl1 sky130_fd_sc_hd__buf_2
-xbuf_bl0 pre_bl0 vss vss vddd vddd bl0 sky130_fd_sc_hd__buf_2
+xbuf_bl4 pre_bl4 vss vss vddd vddd bl4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bl3 pre_bl3 vss vss vddd vddd bl3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bl2 pre_bl2 vss vss vddd vddd bl2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bl1 pre_bl1 vss vss vddd vddd bl1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xbuf_bl0 pre_bl0 vss vss vddd vddd bl0 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * RESULT PINS
 xbuf_code9 pre_code9 vss vss vddd vddd code9 sky130_fd_sc_hd__buf_2
