@@ -83,7 +83,7 @@ xana vin vref vdda vss ibias rst smp clkc cmp
 + bl4 bl3 bl2 bl1 bl0 trim3 trim2 trim1 trim0 sar_analog
 xbcmp cmp vss vss vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 
-.save v(src) v(vin) v(xana.vg) v(xana.xboot.cut) v(xana.xtop.rst_d) v(xana.pm0) v(xana.dac_top) v(xana.cmp_ref) v(xana.vmid) v(rst) v(smp)
+.save v(src) v(vin) v(xana.vg) v(xana.xboot.boost_b) v(xana.xtop.rst_d) v(xana.pm0) v(xana.dac_top) v(xana.cmp_ref) v(xana.vmid) v(rst) v(smp)
 .options klu
 .tran 5n 21.8u
 
@@ -115,22 +115,23 @@ xbcmp cmp vss vss vddd vddd cmp_load sky130_fd_sc_hd__buf_1
 * SAMPLED INPUT ERROR
 * The sampling instants are the rst falls at 11.717 us and 21.717 us. The charge on the floating
 * dac_top is read twice: once the dac_top switch's gate is down (2 % of the supply), and again as
-* sar_boot starts its cut (cut rising). In between the plates still follow the input through
-* 1 kOhm as they recover from the switch's injection, and dac_top follows them by 1/k, k = Ctot/Cs.
+* sar_boot starts the second step of its cut (boost_b rising). In between the plates still follow the
+* input through 1 kOhm as they recover from the switch's injection, and then take the first step's
+* kick together, and dac_top follows them by 1/k, k = Ctot/Cs.
 * The input that the charge represents is plate - k (dac_top - cmp_ref). k belongs to the array, so
 * it is fitted to both steps at once, because the window of one step can be too short to give it.
 .meas tran in_up find v(src) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran plate1_up find v(xana.pm0) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran top1_up find v(xana.dac_top) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
 .meas tran ref1_up find v(xana.cmp_ref) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=11.7u
-.meas tran plate2_up find v(xana.pm0) when v(xana.xboot.cut)='0.1*vdd' rise=1 td=11.7u
-.meas tran top2_up find v(xana.dac_top) when v(xana.xboot.cut)='0.1*vdd' rise=1 td=11.7u
+.meas tran plate2_up find v(xana.pm0) when v(xana.xboot.boost_b)='0.5*vdd' rise=1 td=11.7u
+.meas tran top2_up find v(xana.dac_top) when v(xana.xboot.boost_b)='0.5*vdd' rise=1 td=11.7u
 .meas tran in_down find v(src) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran plate1_down find v(xana.pm0) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran top1_down find v(xana.dac_top) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
 .meas tran ref1_down find v(xana.cmp_ref) when v(xana.xtop.rst_d)='0.02*vdd' fall=1 td=21.7u
-.meas tran plate2_down find v(xana.pm0) when v(xana.xboot.cut)='0.1*vdd' rise=1 td=21.7u
-.meas tran top2_down find v(xana.dac_top) when v(xana.xboot.cut)='0.1*vdd' rise=1 td=21.7u
+.meas tran plate2_down find v(xana.pm0) when v(xana.xboot.boost_b)='0.5*vdd' rise=1 td=21.7u
+.meas tran top2_down find v(xana.dac_top) when v(xana.xboot.boost_b)='0.5*vdd' rise=1 td=21.7u
 .meas tran ratio param='((plate2_up-plate1_up)*(top2_up-top1_up)+(plate2_down-plate1_down)*(top2_down-top1_down))/((top2_up-top1_up)*(top2_up-top1_up)+(top2_down-top1_down)*(top2_down-top1_down))'
 .meas tran held_up param='plate1_up-ratio*(top1_up-ref1_up)'
 .meas tran err_up param='abs(in_up-held_up)*1024/vdd'

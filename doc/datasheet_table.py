@@ -26,13 +26,17 @@ PARAMETERS = [
     ("convert_min_vgs", "Smallest Vgs of the sampling switch at a sampling instant, over the supply", "",
      "whole macro"),
     ("power_up_first_code", "First code after power-up and a 100 us reset, error", "LSB", "whole macro"),
-    ("sampling_distortion", "THD of the sampled charge, 46.875 kHz sine (not met at ss_cold, limit -80 dB)", "dB",
+    ("sampling_distortion", "THD of the sampled charge, 46.875 kHz sine", "dB",
      "front end on transistors, extracted array"),
+    ("offset_error", "Offset error of the held charge (positive reads low), first trial near mid-scale", "LSB",
+     "sar_analog on transistors, extracted array"),
     ("hold_window", "Code error for full-scale steps 1 ns and 5 ns after the sampling instant", "LSB",
      "whole macro"),
     ("power", "Analog power at 100 kS/s, reference excluded", "uW", "whole macro"),
     ("logic_power", "Controller power from OpenSTA at the same run's activity", "uW", "synthesised controller"),
     ("device_voltage", "Largest device voltage over the supply (not met, limit 0.1 V)", "V", "whole macro"),
+    ("junction_forward", "Largest forward bias of a junction (not met at ss_cold and ff_hot, limit 0.3 V)", "V",
+     "whole macro"),
 ]
 
 

@@ -387,6 +387,12 @@ and the error is 0.05 to 0.30 LSB over the corners. The same reading also showed
 switch had to be narrowed from 8.1 to 7.6 um once the array was extracted, because ``dac_top``
 carries more capacitance than the schematic estimate.
 
+With the two-step cut, ``cut`` rises 0.2 ns after the gate is down at ff_hot, and the window was too
+short to fit k: 1.19 against 1.14, which read 0.50 LSB at ff_hot (``track``). The second reading is
+now taken at the start of the cut's second step (``boost_b`` rising). Until then the plates either
+still track or take the first step's kick together, so ``dac_top`` follows them by the same 1/k, and
+the same run read 0.14 LSB with k at 1.14.
+
 LSB weights skewed by the trim tracks
 -------------------------------------
 
@@ -493,18 +499,21 @@ the failure, and ``method=gear``, a 100 Ohm well resistance and the sparse solve
 same point.
 
 The cause is in the model as the combined library gives it. Its series resistance is
-``rs = 900e-12`` per unit area, and with areas in square micrometres, as the layout gives them, an
-area of 24 gives 3.75e-11 Ohm. The diode's internal node then carries a conductance of 2.7e10 S, and
-the current through it is resolved in steps of about 2^-17 A: an operating point read exactly 0 A
-at 0.3 and 0.6 V forward bias and 22.9 uA at 0.7 V. The kit has ``_noresistor`` variants of these
-models with ``rs = 0``, but only in its ngspice parameter tree, not in the library that signoff
-loads.
+``rs = 900e-12`` per unit area, where the kit's ngspice parasitics file has 900, and with areas in
+square micrometres, as the layout gives them, an area of 24 gives 3.75e-11 Ohm. The diode's internal
+node then carries a conductance of 2.7e10 S, and the current through it is resolved in steps of about
+2^-17 A: an operating point read exactly 0 A at 0.3 and 0.6 V forward bias and 22.9 uA at 0.7 V.
 
-The schematics therefore carry every well diode with the area and perimeter of the well that the
-layout will draw, with ``spice_ignore`` set, and an ideal capacitor of the junction's value at
-0.9 V reverse bias (from the same model) in its place. ``stress`` works out the worst forward
-current of each isolated p-well from its voltage against ``vdda`` and the kit's saturation
-currents, and prints it. The item stays on the pending list.
+The netlist therefore uses the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor``
+from its ngspice parasitics folder, which is the same diode with ``rs = 0``. signoff's ``[spice]``
+include loads it, and ``spice/wells.spice`` wraps it as a subcircuit (signoff turns every kit
+device line into a subcircuit call) and sets its two junction multipliers from the combined
+library's own parameters, ``sw_pw_dnw_cj / 3.8945e-4`` and ``sw_func_pw_dnw_cj``, so corners and
+mismatch follow the combined library. Dropping ``rs`` costs about 37 uV at 1 uA. The deep n-well to
+substrate diodes use the combined library's ``ps2dn`` as it is: they sit between ``vdda`` and ground,
+so they are never near zero bias once the supply is up, and ``power_up`` ran cleanly with them. The
+ideal capacitors that stood in for the wells are gone. Each diode carries the area and perimeter of
+the well that the layout will draw, given beside it in the schematic.
 
 Device voltages with the level-driven bootstrap
 -----------------------------------------------
@@ -530,6 +539,130 @@ The bound on M35 needs a floating-domain control that takes ``xg`` to ``cap_top`
 ``vg`` can be emptied into ``cap_bot`` before it is grounded. Every such control found needs either
 a second bootstrapped node or a regenerative loop in the floating domain, so it is left for the
 drawing of ``sar_boot``. The row stays on the pending list with 1.04 V over the supply at tt.
+
+Two-step cut
+~~~~~~~~~~~~
+
+Sixth attempt, landed. The boost capacitor now carries ``vg`` down to VDDA before the cascoded reset
+takes it to ground, and each step is timed by a level in ``sar_boot``:
+
+- ``track`` falls 0.56 ns after ``rst`` at tt (0.80 ns at ss_cold), 0.27 to 0.40 ns after the gate of
+  the top-plate switches is down to a tenth of the supply. The ``rst`` replica's second inverter
+  (M41) was widened for this.
+- Step 1, at once: ``load`` falls, so the input gate (M19, M49) opens and M18 grounds ``cap_bot``.
+  ``xg`` still follows ``cap_bot`` and M37 still holds ``vg_cas`` at VDDA, so ``vg`` follows
+  ``cap_top`` down to VDDA through M20 and M35 sees ``vin`` at most.
+- Step 2, when ``trk_d`` has fallen through M61 and C7: ``boost`` falls, M22 takes ``xg`` to VDDA,
+  M37 lets go and M36 takes ``vg`` to ground through M35. The well of the input switch (``vin_w``)
+  is grounded here.
+- At the start of tracking ``boost`` rises first, so ``vg`` takes its charge from ``cap_top`` while M18
+  still holds ``cap_bot`` at ground, and ``load`` follows about 1.5 ns later (M60). M37 closes only
+  with ``trk_d``, once ``vg`` is up, so the well of M35 never rises above ``vg``.
+
+``boot`` runs the cell with its 33 sampling drivers and prints each step. ``signoff sim`` at the
+three corners gave (times from ``rst`` falling, after a sample at 0.1 V over VREF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top-plate gate down
+     - ``track`` falls
+     - ``vg`` at VDDA
+     - Step 2
+     - ``vg`` below 0.2 VDDA
+   * - tt
+     - 0.29 ns
+     - 0.56 ns
+     - 0.89 ns
+     - 0.97 ns
+     - 1.44 ns
+   * - ss_cold
+     - 0.41 ns
+     - 0.80 ns
+     - 1.23 ns
+     - 1.47 ns
+     - 2.08 ns
+   * - ff_hot
+     - 0.24 ns
+     - 0.44 ns
+     - 0.71 ns
+     - 0.74 ns
+     - 1.13 ns
+
+The cut lag stays under the 2.5 ns of ``convert_cut_lag``. At ff_hot step 2 starts only 0.03 ns
+after ``vg`` is within 0.1 V of VDDA, which is the least margin of the cell, and M35 still stays
+inside the supply there. Failures met on the way:
+
+- M20 at W = 0.84 let ``vg`` lag ``cap_top`` by 0.84 V in step 1, forward-biasing its drain into its
+  n-well. At W = 14 and M18 at W = 6 (``cap_bot`` falls in about 0.3 ns) the lag is 0.25 V at most.
+- A wide M20 turned on at once pulled ``cap_bot`` to -0.14 V at the start of tracking. The slow rise
+  of ``boost`` (M72, with C8 to keep it stiff against the edges of ``xg``) and a wider M21, which
+  brings part of the charge of ``vg`` from the supply, hold it near ground. A longer M70 did not
+  help, because M72 sharpened its edge again, and C8 at 30 fF made ``boost`` so slow that ``load``
+  came first.
+- M37 on ``boost_b`` raised the well of M35 to VDDA while ``vg`` was still low at the start of
+  tracking (0.53 V forward). It is now on ``trk_d``.
+- The ``clamp`` well of M25 sat 0.7 V above ``vg`` at every cut, because M25 conducts only once
+  ``vg`` is a threshold below its gate and M24 holds ``clamp`` at VDDA until then, whatever the
+  width of M25. M25 now sits in the p-well of M35, whose ``vg_cas`` falls ahead of ``vg`` at the cut,
+  so neither of its n+ regions is forward-biased, and the ``clamp`` well is gone.
+- Once step 1 opened the input switch for inputs near VREF, an input falling after the sampling
+  instant went up to 0.87 V below the well of M32 (ss_cold), which stayed on ``vin_s`` until ``hold``
+  let M33 ground it. The well is now its own node, ``vin_w``, which follows ``vin_s`` through a
+  transmission gate while tracking and is grounded by M78 at step 2. The remaining 0.38 V at ss_cold
+  is the input's fall between the end of step 1 and step 2, and a shorter C7 delay took the margin of
+  step 2 at ff_hot to zero.
+- With M35 and M36 at W = 4 the fall of ``vg`` kicked the plates 0.15 V further below an input at
+  -0.1 V. They stay at W = 2.
+
+In ``stress``, which now also steps to 0.1 V beyond each rail, the largest terminal pair of
+``sar_boot`` is 0.14 V over the supply at tt and ss_cold and 0.16 V at ff_hot, against 1.04 V before.
+It comes from the inputs beyond the rails: a device between ``vin`` and a node held at a rail sees
+exactly VDDA + 0.1 V, and the coupling of the cut or of the input's own step adds a few tens of
+millivolts. The row ``device_voltage`` still misses, at 0.23 V over the supply at every corner, in
+the drivers (below).
+
+Plate drivers
+~~~~~~~~~~~~~
+
+A plate held at a rail is pushed past it through the top plate when a group of plates switches while
+``dac_top`` floats. The worst case was at the start of a conversion: the controller sets the trial
+code on the same edge as ``rst``, the bits reached the drivers before the top-plate switches had
+closed, and the sample-only plate was pushed 0.32 V below ground (``stress``, tt). The driver bits now
+pass through the kit's ``clkdlybuf4s50_1`` in place of ``buf_2``, and that push fell to 0.23 V. The
+trial code was also moved to the period after ``rst`` rose, while the drivers have let go of the
+plates. That removed the push but toggled ``b`` while ``hold`` is high, which floated the stack node
+``nn`` of every driver to 0.36 V over VDDA and pushed ``dac_lsb`` 0.38 V below ground, so it was not
+kept.
+
+Slower switching plates were tried again on a bench of 31 drivers on 30 fF units around a floating
+top plate, then in ``stress`` and ``track`` at tt:
+
+- Predrivers limited by a long device gated by ``b`` (M9 at L = 4 to 8, M10 at L = 2 to 4) with 20 fF
+  MIM capacitors on ``pg`` and ``ng``, M2 at W = 1.5 and M3 at W/L 1/0.15 pushed the held plates by 43
+  to 62 mV on the bench. In the macro, the slow turn-on of M3 left the plates that stay at ground
+  floating in the first trial while the others rose, and ``dac_top`` reached 2.16 V in ``track``
+  (row ``track_top_rails``). The capacitors added 0.44 uW of analog power, and the stack nodes between
+  the long devices and the steady ones read 7 to 14 V, which the third attempt also met.
+- M3 at W/L 0.8/0.3 alone (before the delay buffers) took the worst junction from 0.32 to 0.29 V,
+  but ``dac_top`` fell 0.044 V below ground after a sample near VREF in ``track`` (row
+  ``track_top_below_vss``, 0.05 V), and 0.072 V at W/L 1/0.3.
+
+None was landed. The drivers keep their sizes, and ``device_voltage`` stays on the pending list with
+these figures. A driver whose output devices turn on slowly but without leaving a plate floating in
+the first trial, for example by taking every plate of the first trial from ``vin_s`` with the
+sampling switch still on, is what remains to be tried.
+
+Junctions by polarity
+~~~~~~~~~~~~~~~~~~~~~
+
+``stress`` now checks every junction by its polarity: n+ regions against their p-well or the
+substrate, p+ regions against their n-well, and every isolated p-well against its deep n-well, over
+the same steps. The row ``junction_forward`` holds the worst at 0.3 V. With the delay buffers it is
+met at tt (0.26 V, plates below ``vin_s`` as tracking starts) and missed at ss_cold (0.38 V, the drain
+of M32 at the cut, above) and ff_hot (0.30 V, plates below ``vin_s`` as tracking starts), so it is on
+the pending list with those figures.
 
 First code after power-up
 -------------------------

@@ -232,11 +232,10 @@ They keep the numbers of that review.
        ``cap_bot`` and the clamp node past VDDA, and a plate held at a rail is pushed about 0.19 V
        past it when a large group of plates switches.
      - medium
-     - The kicked nodes are gone with the level-driven bootstrap, whose devices all stay within
-       the supply plus 0.1 V but the gate-reset cascode, which sees ``vin`` plus a threshold as
-       ``vg`` starts to fall (1.04 V over the supply at tt). The drivers are unchanged. Open after
-       five attempts, on the pending list.
-     - ``stress`` at every corner (row ``device_voltage``).
+     - The kicked nodes are gone with the level-driven bootstrap, and its gate-reset cascode is
+       bounded by the two-step cut of finding 35. The drivers' push is open after six attempts,
+       on the pending list (see finding 35).
+     - ``stress`` at every corner (row ``device_voltage``), with inputs beyond the rails.
    * - 21
      - Bodies of bootstrap devices sat on ``cap_bot`` and the clamp node, which went about 0.2 V
        over VDDA, and no schematic held the well junctions.
@@ -244,12 +243,10 @@ They keep the numbers of that review.
      - Every body that is not VSS or VDDA is now on a node within the rails: ``vin_s`` for the
        sampling switches and the input switch, and the sources of the gate-reset cascode and the
        clamp device. Each sits in an isolated p-well in a deep n-well at VDDA, and the schematics
-       carry the kit's pw2dn and ps2dn diodes with the wells' areas. The kit's pw2dn model stops
-       ngspice at zero bias, so the diodes are left out of the netlist (see the design notes) and
-       the item stays on the pending list.
-     - ``stress`` at every corner prints the worst forward bias of each isolated p-well against
-       the deep n-well and its current from the kit's saturation currents. The DRC and LVS of a
-       drawn ``sar_boot`` are still to come.
+       carry the kit's pw2dn and ps2dn diodes with the wells' areas, in the netlist since finding
+       34.
+     - ``stress`` at every corner (row ``junction_forward``, finding 32) and the well currents it
+       prints. The DRC and LVS of a drawn ``sar_boot`` are still to come.
    * - 22
      - The sampled charge of the front end had THD -70.3 dB and h2 -71.9 dB at ss_cold: the
        effective sampling instant lagged 1.88 ns more per volt of input.
@@ -280,3 +277,75 @@ They keep the numbers of that review.
      - Row ``convert_min_vgs`` (the smallest Vgs at every sampling instant of ``convert``, at
        least 90 % of the supply at every corner). Every bench that tracks prints its own. The
        slow-input run (``make slow-input``) at every corner, recorded in the note "Slow input and over-range".
+
+The review of the level-driven front end gave the findings below, with their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Junctions forward-biased that no row saw: the ``clamp`` well of M25 0.7 to 0.9 V above the
+       n+ drain on ``vg`` at every cut, and the sample-only plate 0.3 V below ground and below
+       its ``vin_s`` well as tracking starts.
+     - medium-high
+     - M25 sits in the p-well of M35, whose ``vg_cas`` falls ahead of ``vg`` at the cut, so the
+       ``clamp`` well is gone. The plate's push came from the plates leaving the last code
+       before the top-plate switches had closed, and the driver bits now pass through delay
+       buffers. The input switch's well is its own node, grounded at the cut's second step.
+       Still 0.38 V at ss_cold (an input falling after the instant) and 0.30 V at ff_hot, on the
+       pending list.
+     - ``stress`` at every corner (row ``junction_forward``, 0.3 V, every n+ region against its
+       p-well, every p+ region against its n-well and every well against its deep n-well).
+   * - 33
+     - ``stress`` stepped only between 0 and VREF, so neither row saw an input beyond a rail,
+       where M35 read 2.88 V and the input gate VDDA + 0.1 V.
+     - medium
+     - ``stress`` also steps to 0.1 V below VSS and 0.1 V above VREF, 1 ns after a sampling
+       instant and 5 ns after tracking starts.
+     - Rows ``device_voltage`` and ``junction_forward`` at every corner.
+   * - 34
+     - The well diodes were left out of the netlist because the combined library's pw2dn has
+       ``rs = 900e-12``, which stalls the solver at zero bias.
+     - medium
+     - The kit's ``_noresistor`` pw2dn from its ngspice parasitics folder, included through
+       signoff's ``[spice]`` and wrapped in ``spice/wells.spice`` with its junction multipliers
+       from the combined library's parameters. The ideal capacitors are gone.
+     - Every bench simulates the diodes. ``deep_nwell`` is off the pending list.
+   * - 35
+     - The gate-reset cascode M35 saw ``vin`` plus a threshold at the cut (1.04 V over the supply
+       at tt), because M36 emptied ``vg_cas`` faster than M35 could bring ``vg`` down. A two-step
+       cut timed from ``cap_bot`` missed the cut lag and pulled ``cap_bot`` below ground.
+     - high
+     - A two-step cut timed by levels: the input gate opens and M18 grounds ``cap_bot`` while M20
+       still joins ``vg`` to ``cap_top``, and a delay (M61 and C7) covering that step at ss_cold
+       starts the reset through M35. ``track`` was moved earlier in the ``rst`` replica, M20 is
+       14 um, and at the start of tracking ``vg`` takes its charge while M18 still holds
+       ``cap_bot``, with the boost turned on over about a nanosecond. ``sar_boot``'s largest pair
+       is now 0.14 to 0.16 V over the supply, from inputs beyond the rails.
+     - ``boot`` at every corner prints each step's time. Rows ``device_voltage`` (still open for
+       the drivers), ``convert_cut_lag``, ``hold_window`` and ``convert_min_vgs``.
+   * - 36
+     - The gate of the top-plate switches floats while tracking with no DC path, and no bench
+       tracked longer than 1.67 us.
+     - medium
+     - The datasheet gives only the 1.2 MHz clock. Held ten times as long, the switch's
+       resistance moves by at most 3.3 % (ff_hot), and the gate droops at tt and ss_cold only
+       over milliseconds.
+     - ``topsw_float`` at every corner (row ``topsw_float_ron``, the resistance after 16.7 us
+       within 10 % of that after 1.67 us).
+   * - 37
+     - Inputs a quarter LSB or less above a code edge read the code below at every corner, and
+       the model read them exactly.
+     - low
+     - The offset is the injection mismatch of the ``dac_top`` and ``cmp_ref`` switches, and it
+       moves by about 0.1 LSB over the range, so no width of the ``cmp_ref`` switch cancels it at
+       every corner. A block run at the first trial gives the model a ``top_offset`` term at the
+       same corner.
+     - ``convert`` prints the offset on the transistors (row ``offset_error``), and the datasheet
+       quotes it.
