@@ -1,6 +1,6 @@
 import sys
 
-from simulate import Corner, run
+from simulate import Corner, block_transient, run
 from measure.stress import (device_stress, instance_nodes, junction_forward, over_supply, parse_subckt, saved_nodes,
                             worst_junction, worst_stress)
 from measure.timing import report_vgs, sampling_vgs
@@ -47,7 +47,6 @@ except (MeasureError, OSError) as problem:
     sys.exit(f"boot: cannot list the devices: {problem}")
 watched = ["rst", "xtop.rst_d", "pm0", "psmp", "dac_top"]
 saved = [f"v({node})" for node in sorted(set(saved_nodes(devices)) | set(watched))]
-nodes = " ".join(saved)
 
 units = " ".join(f"pm{unit}" for unit in range(UNITS - 1, -1, -1))
 drivers = "\n".join(f"xdm{unit} {'vdda' if unit < HIGH_UNITS else '0'} hold vg vin_s pm{unit} vref vdda 0 sar_drv\n"
@@ -91,17 +90,7 @@ cw_hold hold 0 40f
 cw_rst rst 0 20f
 cw_smp smp 0 10f
 
-.save {nodes}
-.options klu
-.tran 1n {stop:.6e} 0 5n
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata boot.txt {nodes}
-.endc
-.end
-"""
+{block_transient("boot", saved, stop, 5e-9)}"""
 run(corner, "boot", deck)
 
 # STEPS OF THE CUT

@@ -3,7 +3,7 @@ import sys
 
 import numpy
 
-from simulate import Corner, run
+from simulate import Corner, block_transient, run
 from measure.codes import ideal_code
 from measure.spectrum import distortion
 from measure.timing import report_vgs, sampling_vgs
@@ -79,7 +79,6 @@ sources = "\n".join(unit_drive(unit) for unit in range(UNITS - 1, -1, -1))
 drivers = "\n".join(f"xdm{unit} bm{unit} hold vg vin_s pm{unit} vref vdda 0 sar_drv"
                     for unit in range(UNITS - 1, -1, -1))
 saved = ["v(src)", "v(vin)", "v(vin_s)", "v(vg)", "v(pm0)", "v(rst)", "v(dac_top)", "v(cmp_ref)", "v(vmid)", "v(out)"]
-nodes = " ".join(saved)
 
 deck = f"""* stoat-sar front end: sampled charge of a near-Nyquist sine
 .include "{corner.header}"
@@ -151,17 +150,7 @@ cw_hold hold 0 40f
 cw_rst rst 0 20f
 cw_smp smp 0 10f
 
-.save {nodes}
-.options klu
-.tran 1n {stop:.6e} 0 {MAX_STEP:.3e}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata sampling_distortion.txt {nodes}
-.endc
-.end
-"""
+{block_transient("sampling_distortion", saved, stop, MAX_STEP)}"""
 run(corner, "sampling_distortion", deck)
 
 try:

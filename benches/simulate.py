@@ -72,13 +72,12 @@ xdut vin vref vdda vddd 0 ibias clk rst_n {trim_pins} {code_pins} valid stoat_sa
 {macro_transient(name, saved, stop)}"""
 
 
-def macro_transient(name, saved, stop):
-    """The whole-macro transient: KLU at reltol 1e-3 (checked against 1e-4 once, see the design notes),
-    a 50 ns step limit, and the saved nodes written to NAME.txt."""
+def block_transient(name, saved, stop, max_step, options="klu"):
+    """A transient with the saved nodes written to NAME.txt."""
     nodes = " ".join(saved)
     return f""".save {nodes}
-.options klu reltol=1e-3
-.tran 1n {stop:.6e} 0 50n
+.options {options}
+.tran 1n {stop:.6e} 0 {max_step:.3e}
 .control
 run
 set wr_singlescale
@@ -87,6 +86,12 @@ wrdata {name}.txt {nodes}
 .endc
 .end
 """
+
+
+def macro_transient(name, saved, stop):
+    """The whole-macro transient: KLU at reltol 1e-3 (checked against 1e-4 once, see the design notes) and
+    a 50 ns step limit."""
+    return block_transient(name, saved, stop, 50e-9, "klu reltol=1e-3")
 
 
 def run(corner, name, text):
