@@ -112,7 +112,7 @@ try:
             raise MeasureError(f"{name} does not cross {level:.3f} V within 50 ns of {since * 1e6:.4f} us")
         return found[0] - since
 
-    lags = []
+    lags, margins = [], []
     print("instant  vin (V)  gate (ns)  cut (ns)  vg at VDDA (ns)  second step (ns)  cut lag (ns)")
     for fall in falls:
         vin = column(table, "v(vin)")[min(range(len(time)), key=lambda index: abs(time[index] - fall))]
@@ -122,8 +122,11 @@ try:
         second = after("v(xboot.boost_b)", vdd / 2, True, fall)
         lag = after("v(vg)", 0.2 * vdd, False, fall)
         lags.append(lag)
+        if vin > 0.1:
+            margins.append(second - first)
         print(f"{fall * 1e6:7.4f}  {vin:7.3f}  {gate * 1e9:9.3f}  {cut * 1e9:8.3f}  {first * 1e9:15.3f}  {second * 1e9:16.3f}  {lag * 1e9:12.3f}")
     print(f"cut_lag_max_ns = {max(lags) * 1e9:.4f}")
+    print(f"step_margin_ns = {min(margins) * 1e9:.4f}")
 
     start = FIRST_RISE
     ranked = sorted(((*device_stress(table, device, start), device[0]) for device in devices), reverse=True)

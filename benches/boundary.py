@@ -102,7 +102,9 @@ if sweep:
     if not 0 <= trim_code <= 15:
         sys.exit(f"boundary: trim code {trim_code} is outside 0 to 15")
 else:
-    trim_code, _ = trim_search(corner, model_parameters(corner))
+    # The trim procedure reads code widths, which a constant offset leaves alone, so the charge offset's
+    # block run is left out.
+    trim_code, _ = trim_search(corner, model_parameters(corner, charge_offset=False))
 
 trackings = []
 

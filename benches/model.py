@@ -7,7 +7,8 @@ from measure.histogram import linearity, read_histogram
 from measure.waveform import MeasureError
 
 corner = Corner()
-params = model_parameters(corner)
+# A constant offset moves no code width, so the charge offset's block run is left out here.
+params = model_parameters(corner, charge_offset=False)
 trim_code, step_error = trim_search(corner, params)
 inputs = level_inputs(corner.vdd)
 codes = level_codes(corner, params, trim_code, inputs)

@@ -28,9 +28,9 @@ def printed(text, name):
         raise MeasureError(f"{name} = {found[-1]} is not a number") from None
 
 
-def block_results(corner):
-    """The array's weights, the comparator's offset and noise, the kT/C noise and the charge offset of the
-    sampling, each from its own run."""
+def block_results(corner, charge_offset=True):
+    """The array's weights, the comparator's offset and noise, the kT/C noise and, with charge_offset,
+    the charge offset of the sampling, each from its own run."""
     text, schedule = weights_bench.deck(corner)
     run(corner, "weights", text)
     try:
@@ -40,22 +40,24 @@ def block_results(corner):
     offset = run(corner, "cmp_offset", deck_file(corner, "cmp_offset"))
     noise = run(corner, "cmp_noise", deck_file(corner, "cmp_noise"))
     ktc = run(corner, "ktc", deck_file(corner, "ktc"))
-    run(corner, "sample_offset", sample_offset.deck(corner))
+    if charge_offset:
+        run(corner, "sample_offset", sample_offset.deck(corner))
     try:
         offset_mv, noise_mv = printed(offset, "offset_mv"), printed(noise, "vn_mv")
         top_uv, hold_uv = printed(ktc, "top_uv"), printed(ktc, "hold_uv")
-        held = sample_offset.held(corner.folder / "sample_offset.txt", corner.vdd)
+        held = sample_offset.held(corner.folder / "sample_offset.txt", corner.vdd) * 1e3 if charge_offset else None
     except MeasureError as problem:
         sys.exit(f"block runs: {problem}")
     return BlockResults(units=weights.units, bits=weights.bits, segments=weights.segments,
                         bridge_ratio=weights.bridge_ratio, gain=weights.gain, offset_mv=offset_mv, noise_mv=noise_mv,
-                        top_uv=top_uv, hold_uv=hold_uv, temp_c=corner.temp, held_mv=held * 1e3, vref=corner.vdd)
+                        top_uv=top_uv, hold_uv=hold_uv, temp_c=corner.temp, held_mv=held, vref=corner.vdd)
 
 
-def model_parameters(corner):
-    """Runs the blocks and writes the model's parameter file, whose path it returns."""
+def model_parameters(corner, charge_offset=True):
+    """Runs the blocks and writes the model's parameter file, whose path it returns. Without charge_offset
+    the charge offset is left out of the model and its block run is not made."""
     try:
-        values = parameters(block_results(corner))
+        values = parameters(block_results(corner, charge_offset))
     except MeasureError as problem:
         sys.exit(f"model parameters: {problem}")
     path = corner.folder / "model.params"

@@ -10,7 +10,8 @@ CYCLES = 509  # prime, so every code of the record lands on a new phase
 LEVEL_DB = -0.5
 
 corner = Corner()
-params = model_parameters(corner)
+# An offset moves the DC bin alone, so the charge offset's block run is left out here.
+params = model_parameters(corner, charge_offset=False)
 trim_code, step_error = trim_search(corner, params)
 
 # SINE RECORD

@@ -24,7 +24,7 @@ class BlockResults:
     top_uv: float  # kT/C noise on dac_top
     hold_uv: float  # kT/C noise on cmp_ref
     temp_c: float
-    held_mv: float  # dac_top less cmp_ref in the first trial of the charge offset run
+    held_mv: float  # dac_top less cmp_ref in the first trial of the charge offset run, None if not run
     vref: float
 
 
@@ -72,7 +72,7 @@ def parameters(blocks):
     # The array's own weights predict the first trial, so what is left is the charge that the top-plate and
     # cmp_ref switches leave unequal at the sampling instant, as a step on dac_top.
     expected = blocks.gain * (sum(blocks.units[:OFFSET_UNITS]) - OFFSET_INPUT_LSB) * blocks.vref / CODES
-    values["top_offset"] = blocks.held_mv * 1e-3 - expected
+    values["top_offset"] = 0.0 if blocks.held_mv is None else blocks.held_mv * 1e-3 - expected
     values["noise_rms"] = blocks.noise_mv * 1e-3
     values["temp_c"] = blocks.temp_c
     return values

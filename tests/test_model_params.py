@@ -68,6 +68,9 @@ class Parameters(unittest.TestCase):
         held = blocks().held_mv - TOP_OFFSET * 1e3
         self.assertAlmostEqual(parameters(blocks(held_mv=held))["top_offset"], 0.0, delta=1e-9)
 
+    def test_charge_offset_not_run(self):
+        self.assertEqual(parameters(blocks(held_mv=None))["top_offset"], 0.0)
+
     def test_file_round_trip(self):
         values = parameters(blocks())
         with tempfile.TemporaryDirectory() as folder:

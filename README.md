@@ -8,10 +8,14 @@ a 1.8 V kit device.
 The converter samples on the bottom plates of a split-segmented capacitor DAC. Thirty-one unary
 MSB units and one sample-only unit take the input through bootstrapped switches while the top
 plate and the comparator's reference input are held at a mid-rail node. The sampling instant is
-the opening of the top-plate switches, and `sar_boot` cuts the plates from the input about 1 ns
+the opening of the top-plate switches, and `sar_boot` cuts the plates from the input 1 to 2 ns
 later from the same `rst` edge. The bootstrap is set by levels alone: its 4.1 pF capacitor is
 charged to VDDA while the switches are open and placed between the input and their gates while
-they track, so it reaches the same gate drive from any state. The top-plate switches' gate floats
+they track, so it reaches the same gate drive from any state. Its cut takes two steps, each timed
+by a level: the capacitor first carries the gate down to VDDA, and only then does a cascoded reset
+take it to ground, so no device of the bootstrap sees the boosted gate against ground. The
+isolated p-wells of the switches sit in a deep n-well, and the kit's well diodes are in the
+netlist. The top-plate switches' gate floats
 while they track, coupled to the mid-rail node, so their resistance does not follow the charge that
 each new sample throws into that node. A bridge capacitor joins the top plate to a five-bit binary LSB
 segment with its dummy unit, and a four-bit trim array on the bridge's LSB-side node sets the gain
