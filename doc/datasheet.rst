@@ -87,7 +87,7 @@ Timing
 After ``rst_n`` rises the macro converts continuously, one conversion every 12 clock periods. The
 top-plate switches close at the rising edge that starts a conversion, and the input is tracked for
 two periods. The sampling instant is the rising edge two periods later, when ``rst`` opens the
-top-plate switches, and ``sar_boot`` cuts the plates from the input 1.1 to 2.0 ns after it (row ``convert_cut_lag``). The input may
+top-plate switches, and ``sar_boot`` cuts the plates from the input 1.1 to 2.1 ns after it (row ``convert_cut_lag``). The input may
 change from 1 ns after the sampling instant (row ``hold_window``: full-scale steps with 2 ns edges
 starting 1 ns and 5 ns after the instant move no code at any corner). Bits 9 to 0 are decided in
 the next ten periods, and ``code`` with ``valid`` updates at the rising edge that ends the
@@ -122,19 +122,26 @@ reference and the controller added. The controller's layout passes the stock flo
 violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
 derate.
 
-Two rows are not met. The device-voltage row: as ``vg`` starts to fall at the cut, the gate-reset
-cascode of ``sar_boot`` sees ``vin`` plus a threshold for a fraction of a nanosecond (about 2.8 V at
-tt after a sample at VREF), and a plate held at a rail is pushed about 0.2 V past it when a large
-group of plates switches. The sampling-distortion row at ss_cold: the top-plate switch's resistance
-follows ``vmid``, which the start of tracking leaves about 21 mV/V off, so the sampled charge of a
-near-Nyquist sine has THD near -71 dB there. Both are recorded in the design notes.
+Two rows are not met. The device-voltage row: a plate held at a rail is pushed about 0.23 V past it
+through the floating top plate when a group of plates switches, so the drivers' devices see up to
+the supply plus 0.23 V for a few nanoseconds. The bootstrap's own devices stay within 0.14 to 0.16 V
+of the supply, and only for inputs 0.1 V beyond the rails. The junction row at ss_cold and ff_hot:
+an input that falls from 0.1 V over VREF just after the sampling instant forward-biases the drain of
+the input switch by up to 0.38 V for under a nanosecond at ss_cold, and the plates sit up to 0.30 V
+below their well as tracking starts at ff_hot. Both are recorded in the design notes.
+
+The held charge carries an offset from the injection of the top-plate switches (row
+``offset_error``): OFFSET_TT LSB at tt, OFFSET_SS LSB at ss_cold and OFFSET_FF LSB at ff_hot near
+mid-scale, about 0.1 LSB larger near zero and smaller near VREF. Positive reads low. The model
+carries it from a block run at the same corner.
 
 Hold ``rst_n`` low for 100 us after the supplies are up. ``vmid`` takes about 36 us after a 10 us
 ramp to come within 50 mV of VDDA/2 at ss_cold, and the first code after the release is exact at
 every corner.
 
 At the start of each tracking phase the input pin charges the sampling plates (about 1.1 pF) from
-their last code, and the bottom plate of the 4.1 pF boost capacitor from ground. Through a 1 kOhm
+the mid-scale trial code, and about 1.5 ns later the bottom plate of the 4.1 pF boost capacitor from
+ground. Through a 1 kOhm
 source this settles within a few tens of nanoseconds of the two-period tracking phase, but a
 source that cannot take that charge should be buffered.
 

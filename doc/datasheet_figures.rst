@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_table.py from the clean-clone run of .ci/run started at 16:05 UTC on 2026-12-25. Edit the script, not this file.
+.. Written by doc/datasheet_table.py from the clean-clone run of .ci/run started at 22:10 UTC on 2026-12-25. Edit the script, not this file.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@
    * - SNDR, near-Nyquist sine at -0.5 dBFS, after trim, with mismatch
      - 59.2
      - 60.1
-     - 61
+     - 60.7
      - dB
      - model (ff_hot, ss_cold, tt)
    * - SFDR of the same sine
-     - 71.7
-     - 77.6
-     - 79.4
+     - 73.2
+     - 78.3
+     - 79.8
      - dB
      - model (ff_hot, ss_cold, tt)
    * - DNL at the trim procedure's code
@@ -53,15 +53,15 @@
      - LSB
      - extracted array with drivers (ff_hot, ss_cold, tt)
    * - MSB-level INL with mismatch
-     - 0.117
-     - 0.185
-     - 0.385
+     - 0.0954
+     - 0.159
+     - 0.285
      - LSB
      - transistors, extracted array (ff_hot, ss_cold, tt)
    * - Sampling error after a full-scale step through 1 kOhm
-     - 0.0358
-     - 0.0358
-     - 0.184
+     - 0.0185
+     - 0.0185
+     - 0.14
      - LSB
      - transistors, extracted array (ff_hot, ss_cold, tt)
    * - Comparator input-referred noise (estimate from .noise)
@@ -71,21 +71,21 @@
      - mV rms
      - schematic (ff_hot, ss_cold, tt)
    * - Comparator offset, sigma of 8 samples
-     - 3.91
-     - 6.61
-     - 9.96
+     - 1.71
+     - 6.48
+     - 13.6
      - mV
      - schematic (ff_hot, ss_cold, tt)
    * - Delay from the sampling instant to the plates cut
-     - 1.15
-     - 1.42
-     - 1.95
+     - 1.13
+     - 1.44
+     - 2.09
      - ns
      - whole macro (ff_hot, ss_cold, tt)
    * - Smallest Vgs of the sampling switch at a sampling instant, over the supply
-     - 0.927
-     - 0.936
-     - 0.936
+     - 0.926
+     - 0.944
+     - 0.947
      - 
      - whole macro (ff_hot, ss_cold, tt)
    * - First code after power-up and a 100 us reset, error
@@ -94,12 +94,18 @@
      - 0
      - LSB
      - whole macro (ff_hot, ss_cold, tt)
-   * - THD of the sampled charge, 46.875 kHz sine (not met at ss_cold, limit -80 dB)
-     - -107
-     - -107
-     - -82.3
+   * - THD of the sampled charge, 46.875 kHz sine
+     - -99.6
+     - -99.1
+     - -81.5
      - dB
      - front end on transistors, extracted array (ff_hot, ss_cold, tt)
+   * - Offset error of the held charge (positive reads low), first trial near mid-scale
+     - 0.0335
+     - 0.138
+     - 0.172
+     - LSB
+     - sar_analog on transistors, extracted array (ff_hot, ss_cold, tt)
    * - Code error for full-scale steps 1 ns and 5 ns after the sampling instant
      - 0
      - 0
@@ -107,9 +113,9 @@
      - LSB
      - whole macro (ff_hot, ss_cold, tt)
    * - Analog power at 100 kS/s, reference excluded
-     - 2.34
-     - 2.34
-     - 2.34
+     - 2.38
+     - 2.38
+     - 2.38
      - uW
      - whole macro (tt)
    * - Controller power from OpenSTA at the same run's activity
@@ -119,8 +125,14 @@
      - uW
      - synthesised controller (tt)
    * - Largest device voltage over the supply (not met, limit 0.1 V)
-     - 0.955
-     - 1.04
-     - 1.04
+     - 0.233
+     - 0.233
+     - 0.236
+     - V
+     - whole macro (ff_hot, ss_cold, tt)
+   * - Largest forward bias of a junction (not met at ss_cold and ff_hot, limit 0.3 V)
+     - 0.259
+     - 0.259
+     - 0.377
      - V
      - whole macro (ff_hot, ss_cold, tt)

@@ -71,55 +71,58 @@ nearest to 1 LSB.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, started at 16:05 UTC on
-2026-12-25 (`signoff run` on both configurations: SIGNOFF PASS for `sar_dac`, and SIGNOFF OPEN for
-`stoat_sar` on the one row of `signoff/pending`), and matches that run's `spec/table.md`. Every
-bench that holds the DAC array simulates its extraction. The other blocks are schematics with
-junction areas and estimated wire loads. The model's figures come from the model, fed by block runs
-at the same corner and sample. The datasheet (`doc/datasheet.rst`) gives the same run as min, typ
-and max.
+Every figure below comes from one run of `.ci/run` on a clean clone, started at 22:10 UTC on
+2026-12-25 beside ngspice runs of a whole-macro deck that kept the 8 cores busy (`signoff run` on
+both configurations: SIGNOFF PASS for `sar_dac`, and SIGNOFF OPEN for `stoat_sar` on the two rows
+of `signoff/pending`), and matches that run's `spec/table.md`. Every bench that holds the DAC array
+simulates its extraction. The other blocks are schematics with junction areas, the kit's well
+diodes and estimated wire loads. The model's figures come from the model, fed by block runs at the
+same corner and sample. The datasheet (`doc/datasheet.rst`) gives the same run as min, typ and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | `convert_typ`: worst code error of the eight levels, after trim | 2 LSB | 0 |  |  | whole macro, transistors, drawn array |
 | `convert_corners`: the same at every corner | 2 LSB | 0 | 0 | 0 | whole macro, transistors, drawn array |
 | `model_agreement`: model code against the transistors, eight levels | 1 LSB | 0 | 0 | 0 | model and whole macro |
-| `sampling_error` after a full-scale step | 0.5 LSB at ss_cold |  | 0.156 |  | transistors, drawn array |
-| `comparator_noise` (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
-| `power`, analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.34 |  |  | whole macro, transistors, drawn array |
-| `power_stretch` (uW) | 3.5 uW at tt (stretch) | 2.34 (met) |  |  | whole macro, transistors, drawn array |
-| `logic_power`, controller from OpenSTA (uW) | none (printed) | 1.48 |  |  | synthesised controller, the `power` run's activity |
-| `boundary_step`, trim code from the procedure (LSB) | 0.3 LSB | 0.084 | 0.092 | 0.101 | drawn array with drivers, transistors |
-| `boundary_untrimmed`, trim code 8 (LSB) | none (printed) | 0.084 | 0.204 | 0.210 | drawn array with drivers, transistors |
-| trim code picked by the procedure | | 8 | 9 | 6 | model |
+| `sampling_error`: after a full-scale step | 0.5 LSB at ss_cold |  | 0.0834 |  | transistors, drawn array |
+| `comparator_noise`: (mV rms) | 0.6 mV rms | 0.231 | 0.147 | 0.335 | schematic, estimate from .noise |
+| `power`: analog blocks at 100 kS/s (uW) | 5 uW at tt | 2.38 |  |  | whole macro, transistors, drawn array |
+| `power_stretch`: (uW) | 3.5 uW at tt (stretch) | 2.38 |  |  | whole macro, transistors, drawn array |
+| `logic_power`: controller from OpenSTA (uW) | none (printed) | 1.48 |  |  | synthesised controller, the `power` run's activity |
+| `boundary_step`: trim code from the procedure (LSB) | 0.3 LSB | 0.0843 | 0.0918 | 0.101 | drawn array with drivers, transistors |
+| `boundary_untrimmed`: trim code 8 (LSB) | none (printed) | 0.0843 | 0.204 | 0.21 | drawn array with drivers, transistors |
 | `model_dnl`: DNL at the procedure's code (LSB) | 0.5 LSB | 0.172 | 0.141 | 0.203 | model |
-| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.029 | 0 | whole macro |
-| `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0 | 0.011 | 0 | whole macro |
-| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.126 | 0.111 | 0.129 | whole macro |
+| `convert_top_rails`: `dac_top` past a rail (V) | 0.2 V | 0 | 0.002 | 0 | whole macro |
+| `convert_top_below_vss`: `dac_top` below ground (V) | 0.05 V | 0 | 0.002 | 0 | whole macro |
+| `convert_lsb_rails`: `dac_lsb` past a rail (V) | 0.2 V | 0.123 | 0.11 | 0.127 | whole macro |
 | `convert_hold`: codes at 0 V and VREF, full-scale steps 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.42 | 1.95 | 1.15 | whole macro |
-| `convert_min_vgs`: smallest Vgs of the sampling switch at a sampling instant, over the supply | 0.9 | 0.936 | 0.935 | 0.927 | whole macro |
+| `convert_cut_lag`: `rst` falling to the plates cut (ns) | 2.5 ns | 1.44 | 2.09 | 1.13 | whole macro |
+| `convert_min_vgs`: smallest Vgs of the sampling switch at a sampling instant, over the supply | 0.9 | 0.944 | 0.947 | 0.926 | whole macro |
+| `offset_error`: offset of the held charge, first trial near mid-scale (LSB, positive reads low) | -0.45 to 0.45 LSB | 0.138 | 0.172 | 0.0335 | front end and comparator, transistors, drawn array |
 | `hold_window`: steps with 2 ns edges 1 ns and 5 ns after the instant | 2 LSB | 0 | 0 | 0 | whole macro |
-| `sampling_error_corners` (LSB) | 0.5 LSB | 0.036 | 0.156 | 0.184 | transistors, drawn array |
-| `sampling_distortion`: THD of the sampled charge, 46.875 kHz sine at -0.5 dBFS (dB) | -80 dB | -107.5 | -82.3 | -105.3 | front end, transistors, drawn array |
-| `track_top_rails` (V) | 0.2 V | 0 | 0.004 | 0 | transistors, drawn array |
-| `track_top_below_vss` (V) | 0.05 V | 0 | 0.004 | 0 | transistors, drawn array |
-| `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.017 | 0.019 | 0.019 | transistors |
-| `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.00021 | 4.7e-06 | 0.0066 | sar_topsw |
+| `boot_step_order`: vg at VDDA to the cut's second step (ns) | at least 0 ns | 0.0869 | 0.234 | 0.0279 | sar_boot with its drivers, transistors |
+| `sampling_error_corners`: (LSB) | 0.5 LSB | 0.0185 | 0.0834 | 0.14 | transistors, drawn array |
+| `sampling_distortion`: THD of the sampled charge, 46.875 kHz sine at -0.5 dBFS (dB) | -80 dB | -99.1 | -81.5 | -99.6 | front end, transistors, drawn array |
+| `track_top_rails`: (V) | 0.2 V | 0 | 0.00268 | 0 | transistors, drawn array |
+| `track_top_below_vss`: (V) | 0.05 V | 0 | 0.00268 | 0 | transistors, drawn array |
+| `track_vmid`: `vmid` off VDDA/2 at the instant (V) | 0.05 V | 0.0171 | 0.0185 | 0.0188 | transistors |
+| `topsw_leak`: charge lost through the open switch in one period (LSB) | 0.1 LSB | 0.000208 | 4.65e-06 | 0.00655 | sar_topsw |
+| `topsw_float_ron`: switch resistance after 16.7 us of tracking, over that after 1.67 us | 1.1 | 1.01 | 1 | 1.03 | sar_topsw |
 | `power_up_first_code`: first code after power-up, three levels (LSB) | 1 LSB | 0 | 0 | 0 | whole macro |
-| `power_up_vmid`: `vmid` off VDDA/2 at the release of reset (V) | 0.05 V | 0.015 | 0.013 | 0.023 | whole macro |
-| `device_voltage`: largest device voltage over the supply (V) | 0.1 V over the supply | 1.04 | 0.95 | 1.02 | whole macro |
+| `power_up_vmid`: `vmid` off VDDA/2 at the release of reset (V) | 0.05 V | 0.0153 | 0.0131 | 0.0226 | whole macro |
+| `device_voltage`: largest transistor voltage over the supply (V) | 0.1 V over the supply | 0.233 | 0.236 | 0.233 | whole macro |
+| `junction_forward`: largest forward bias of a junction (V) | 0.3 V | 0.259 | 0.377 | 0.304 | whole macro |
 
 The rows from `convert_top_rails` on, and `model_dnl`, are the project's and cover the cases of the
 design review. Rows with 8 mismatch samples give the worst sample, or the sigma where so marked.
 
 | Mismatch row (8 samples a corner) | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| `sndr`, near-Nyquist sine at -0.5 dBFS, after trim (dB) | at least 55 dB | 59.86 | 60.31 | 59.21 | model |
-| `sfdr`, the same sine (dB) | at least 70 dB (stretch) | 71.66 | 72.38 | 71.80 | model |
-| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.352 | 0.319 | 0.385 | transistors, drawn array |
-| `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.0072 | 0.012 | 0.012 | transistors |
-| `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.61 | 3.91 | 9.96 | schematic |
+| `sndr`: near-Nyquist sine at -0.5 dBFS, after trim (dB) | at least 55 dB | 59.89 | 60.2 | 59.24 | model |
+| `sfdr`: the same sine (dB) | at least 70 dB (stretch) | 73.56 | 73.21 | 73.44 | model |
+| `weights_msb_inl`: worst MSB-level INL (LSB) | 0.5 LSB | 0.268 | 0.251 | 0.285 | transistors, drawn array |
+| `vmid_mismatch`: `vmid` off VDDA/2 (V) | 0.05 V | 0.00732 | 0.0124 | 0.0127 | transistors |
+| `cmp_offset_sigma`: comparator offset, sigma (mV) | none (stretch) | 6.48 | 1.71 | 13.6 | schematic |
 
 The controller's rows run once, without corners:
 
@@ -142,8 +145,8 @@ left out (`lsb_top_coupling`), the LSB bit list with bits 0 and 1 swapped in the
 (`model_dnl` at every corner) and the thermometer decoder's `<` written `<=` (`logic_bench`).
 
 The eight levels at tt, from the same run (`convert`, tt). The trim procedure picked code 8 on the
-model. The first two conversions sample 0 V and VREF, and the input steps by full scale 5 ns after
-each of their sampling instants.
+model, and 9 at ss_cold and 6 at ff_hot. The first two conversions sample 0 V and VREF, and the
+input steps by full scale 5 ns after each of their sampling instants.
 
 | Level | Vin (V) | Ideal | Code | Model |
 |---|---|---|---|---|
@@ -158,58 +161,70 @@ each of their sampling instants.
 | 735 | 1.29287 | 735 | 735 | 735 |
 | 1015 | 1.78506 | 1015 | 1015 | 1015 |
 
-Power at tt in the `power` run: 2.34 uW in the analog blocks, 0.57 uW from the reference, 0.19 uW in
-the kit buffers of the controller interface, and 1.48 uW in the controller from OpenSTA at the run's
-switching activity (a synthesised netlist without clock tree or wiring). With the worst SNDR of
-59.21 dB (ENOB 9.54), the Walden figure of merit is 31 fJ per conversion step from the analog power,
-and 59 fJ with the reference and the controller added. The analog power rose from 2.03 uW with the
-floating gate of the top-plate switches and its wider `rst` buffers (see the design notes).
+Power at tt in the `power` run: 2.38 uW in the analog blocks, 0.57 uW from the reference, 0.22 uW in
+the kit buffers of the controller interface (the driver bits now pass through delay buffers), and
+1.48 uW in the controller from OpenSTA at the run's switching activity (a synthesised netlist without
+clock tree or wiring). With the worst SNDR of 59.24 dB (ENOB 9.55), the Walden figure of merit is
+32 fJ per conversion step from the analog power, and 59 fJ with the reference and the controller
+added.
 
 Reset: hold `rst_n` low for 100 us after the supplies are up, so that `vmid` has settled. The
 `power_up` bench ramps the supplies from 0 V in 10 us and releases reset 100 us later, and the
 first code reads exactly at every corner for inputs near VSS, at mid-scale and near VREF.
 
-Not met, and listed in `signoff/pending` with its figures: `device_voltage`. As `vg` starts to fall
-at the cut, the gate-reset cascode of the level-driven bootstrap sees `vin` plus a threshold for a
-fraction of a nanosecond (2.84 V at tt after a sample at VREF), and a plate held at a rail is
-pushed about 0.2 V past it when a large group of plates switches. Five attempts are recorded in the
-design notes. The pending list also holds two items of the project: the well diodes of the isolated
-p-wells are in the schematics but left out of the netlist, because the kit's model stops ngspice
-at zero bias, and the wells are not drawn; and the trim steps are uneven (the trim code moves the
-LSB segment non-monotonically, see the design notes and `doc/trim_sweep.rst`).
+Not met, and listed in `signoff/pending` with their figures:
 
-Run time of each bench in that run, one thread a run, with every one of the 8 cores busy. The
-whole `.ci/run` took 27.0 minutes of wall time and about 151 core-minutes of CPU, the four
-planted faults included (about 4 core-minutes of simulation), so it fits the 120 minutes of a
-2-core machine. Every bench's time-out is about twice its longest run. A second clean-clone run,
-started at 16:57 UTC from a clone beside the lock folder (so signoff also compared the locked
-limits, PASS), gave the same `spec/values.csv` to the last digit in 21.8 minutes and about 123
-core-minutes.
+- `device_voltage`, 0.23 V over the supply at every corner, all in the plate drivers: a plate held
+  at a rail is pushed past it through the floating top plate when a group of plates switches. The
+  two-step cut took the bootstrap's own largest pair from 1.04 V to 0.14 to 0.16 V over the supply,
+  which now comes only from inputs 0.1 V beyond the rails (`stress` prints each cell's largest).
+  Six attempts are recorded in the design notes.
+- `junction_forward`, 0.38 V at ss_cold and 0.30 V at ff_hot against 0.3 V (0.26 V at tt): the
+  drain of the input switch when an input falls from 0.1 V over VREF just after the sampling
+  instant, and the unit plates below their well as tracking starts.
 
-| Bench | Runs | Longest run | Sum (core-min) |
+The pending list also holds the uneven trim steps, an item of the project (the trim code moves the
+LSB segment non-monotonically, see the design notes and `doc/trim_sweep.rst`). The mismatch rows
+drew new samples in this run: `cmp_offset_sigma` at ff_hot moved from 9.96 to 13.6 mV and
+`weights_msb_inl` from 0.385 to 0.285 LSB with neither block changed. The only change that reaches
+those benches is the included well-diode model and its parameters, so a shifted random stream is the
+likely cause. That was not checked.
+
+Run time of each bench in that run, one thread a run. Four single-thread ngspice runs of the
+`stress` deck ran beside it throughout, and four more in its first 16 minutes, so the machine was
+oversubscribed. The whole `.ci/run` took 44.3 minutes of wall time and 178 core-minutes of CPU
+(user and system time of every process it started, from `/usr/bin/time`), the four planted faults
+included. The sums below are wall times of runs that shared the cores, so they add up to more. The
+run before it, on the commit before the last change to `sndr`, `model` and `boundary`, with four
+runs beside it, took 35.5 minutes of wall time. Every bench's time-out is about three times its
+longest run below.
+
+| Bench | Runs | Longest run | Sum (wall minutes) |
 |---|---|---|---|
-| `boundary` | 3 | 3.8 min | 10.2 |
+| `boot` | 3 | 1.2 min | 2.9 |
+| `boundary` | 3 | 7.9 min | 21.0 |
 | `cmp_noise` | 3 | 0.0 min | 0.0 |
-| `cmp_offset` | 24 | 0.2 min | 3.8 |
-| `convert` | 3 | 5.6 min | 16.4 |
-| `flow` | 1 | 2.0 min | 2.0 |
-| `hold` | 3 | 1.8 min | 4.9 |
-| `logic` | 1 | 0.2 min | 0.2 |
-| `model` | 3 | 1.3 min | 3.7 |
-| `power` | 1 | 2.5 min | 2.5 |
-| `power_up` | 3 | 9.0 min | 26.5 |
-| `sampling_distortion` | 3 | 3.4 min | 9.4 |
-| `sndr` | 24 | 1.6 min | 31.9 |
-| `stress` | 3 | 1.2 min | 3.6 |
+| `cmp_offset` | 24 | 0.3 min | 5.3 |
+| `convert` | 3 | 14.6 min | 42.9 |
+| `flow` | 1 | 2.3 min | 2.3 |
+| `hold` | 3 | 3.7 min | 10.6 |
+| `logic` | 1 | 0.3 min | 0.3 |
+| `model` | 3 | 2.0 min | 5.4 |
+| `power` | 1 | 6.1 min | 6.1 |
+| `power_up` | 3 | 11.4 min | 33.7 |
+| `sampling_distortion` | 3 | 5.7 min | 16.5 |
+| `sndr` | 24 | 3.3 min | 62.1 |
+| `stress` | 3 | 4.7 min | 13.4 |
+| `topsw_float` | 3 | 0.0 min | 0.0 |
 | `topsw_leak` | 3 | 0.0 min | 0.0 |
-| `track` | 3 | 1.7 min | 4.4 |
-| `vmid` | 24 | 0.0 min | 0.2 |
-| `weights` | 24 | 1.4 min | 24.8 |
-| faults (`track`, `model`, `logic`) | 4 | 1.3 min | 3.8 |
+| `track` | 3 | 3.7 min | 7.9 |
+| `vmid` | 24 | 0.0 min | 0.3 |
+| `weights` | 24 | 2.1 min | 41.2 |
 
-A whole-macro `convert` run (block runs, trim procedure, transistors and the model) took 5.3 to
-5.6 minutes a corner on the busy machine, near the plan's 5 minutes. Each power-up of `power_up`
-simulates 110 us of reset with the clock running, about 3 minutes.
+A whole-macro `convert` run (block runs, trim procedure, transistors and the model) took 14.6
+minutes a corner on this oversubscribed machine, and 9.4 minutes in the run before with four runs
+beside it, against the plan's 5 minutes. Each power-up of `power_up` simulates 110 us of reset with
+the clock running.
 
 ## Building and testing
 
