@@ -3,12 +3,12 @@ stoat-sar datasheet
 
 stoat-sar is a 10-bit, 100 kS/s successive-approximation ADC hard macro for SKY130, built for
 wearable biopotential and patch-sensor chips. It converts one single-ended input between 0 V and
-VREF, with VREF tied to the analog supply, and its analog blocks draw about 2.3 uW at 1.8 V. A
+VREF, with VREF tied to the analog supply, and its analog blocks draw about 2.4 uW at 1.8 V. A
 split-segmented capacitor DAC samples on its MSB bottom plates through a bootstrapped switch, and a
 four-bit trim array on the bridge's LSB side is set once in production by the trim procedure.
 
-Every figure below comes from the clean-clone run of ``.ci/run`` started at 16:05 UTC on 2026-12-25, unless
-a line names another run. Its source is given as in
+Every figure below comes from the clean-clone run of ``.ci/run`` started at 22:10 UTC on 2026-12-25, unless
+a line names another run. The curves come from the same run, drawn by ``doc/plots.py``. Its source is given as in
 the sign-off: transistors (whole macro or a block, with the drawn DAC array extracted), schematic,
 or the real-number model fed by block runs at the same corner.
 
@@ -114,24 +114,24 @@ value, or the median of the tt samples.
 
 .. include:: datasheet_figures.rst
 
-The analog blocks draw 2.34 uW at tt. Beside them, the reference draws 0.57 uW, the interface
-buffers 0.19 uW, and the controller 1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's
-switching activity). With the worst SNDR of 59.21 dB (ENOB 9.54, at ff_hot), the Walden figure of
-merit P / (2^ENOB fs) is 31 fJ per conversion step from the analog power, and 59 fJ with the
+The analog blocks draw 2.38 uW at tt. Beside them, the reference draws 0.57 uW, the interface
+buffers 0.22 uW, and the controller 1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's
+switching activity). With the worst SNDR of 59.24 dB (ENOB 9.55, at ff_hot), the Walden figure of
+merit P / (2^ENOB fs) is 32 fJ per conversion step from the analog power, and 59 fJ with the
 reference and the controller added. The controller's layout passes the stock flow with no
 violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
 derate.
 
 Two rows are not met. The device-voltage row: a plate held at a rail is pushed about 0.23 V past it
 through the floating top plate when a group of plates switches, so the drivers' devices see up to
-the supply plus 0.23 V for a few nanoseconds. The bootstrap's own devices stay within 0.14 to 0.16 V
-of the supply, and only for inputs 0.1 V beyond the rails. The junction row at ss_cold and ff_hot:
+the supply plus 0.23 V for a few nanoseconds. The bootstrap's own devices stay within the supply plus
+0.14 to 0.16 V, and that only for inputs 0.1 V beyond the rails. The junction row at ss_cold and ff_hot:
 an input that falls from 0.1 V over VREF just after the sampling instant forward-biases the drain of
 the input switch by up to 0.38 V for under a nanosecond at ss_cold, and the plates sit up to 0.30 V
 below their well as tracking starts at ff_hot. Both are recorded in the design notes.
 
 The held charge carries an offset from the injection of the top-plate switches (row
-``offset_error``): OFFSET_TT LSB at tt, OFFSET_SS LSB at ss_cold and OFFSET_FF LSB at ff_hot near
+``offset_error``): 0.14 LSB at tt, 0.17 LSB at ss_cold and 0.03 LSB at ff_hot near
 mid-scale, about 0.1 LSB larger near zero and smaller near VREF. Positive reads low. The model
 carries it from a block run at the same corner.
 

@@ -348,4 +348,5 @@ The review of the level-driven front end gave the findings below, with their num
        every corner. A block run at the first trial gives the model a ``top_offset`` term at the
        same corner.
      - ``convert`` prints the offset on the transistors (row ``offset_error``), and the datasheet
-       quotes it.
+       quotes it. The slow-input run, made again on these cells, reads the same inputs low and
+       prints no model codes, so the model's match at the edges is not shown there.

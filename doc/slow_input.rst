@@ -55,9 +55,9 @@ with ``vg`` on its gate) at the instant ``rst`` falls through half the supply, j
 Results
 -------
 
-We ran ``make slow-input`` on 2026-12-25 on the cells of the clean-clone run that the README
-quotes (the level-driven bootstrap and the floating-gate top-plate switches). The three corners ran
-at once, one ngspice thread each, and took about 12 minutes of wall time. Every row was met at
+We ran ``make slow-input`` again on 2026-12-25 on the cells of the clean-clone run of 22:10 UTC that
+the README quotes (the two-step cut, the kit's well diodes in the netlist and the delay buffers on
+the driver bits). The three corners ran at once, one ngspice thread each. Every row was met at
 every corner.
 
 .. list-table::
@@ -73,33 +73,34 @@ every corner.
      - Vgs above VREF (V)
    * - tt
      - 8
-     - 0, 7, 8, 10, 12 and 22
+     - 0, 7, 10, 12 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.716 to 1.767
-     - 1.680
+     - 1.729 to 1.762
+     - 1.697
    * - ss_cold
      - 9
      - 0, 7, 8, 10, 12, 19, 20 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.545 to 1.591
-     - 1.509
+     - 1.560 to 1.591
+     - 1.530
    * - ff_hot
      - 6
-     - 0, 7, 8, 10 and 22
+     - 0, 7, 10 and 22
      - 0
      - 1023
      - 223 four times
-     - 1.884 to 1.950
-     - 1.828
+     - 1.892 to 1.942
+     - 1.823
 
 Every other sample read its ideal code. Each low sample is an input at most 0.25 LSB above a code
-boundary, read as the code below (259.05 LSB read 258 at every corner), so the walks show an offset
-of about -0.25 LSB at these codes. The smallest gate drive of the
-sampling switch for an in-range input was 95.2 % of the supply or more at every corner, and the
-input 0.1 V over VREF still had 92.3 % at ff_hot, where the edge-kicked bootstrap had stalled at Vgs
-1.67 V and read 710. The whole table of each corner is in ``build/slow_input/table.md`` after the
+boundary, read as the code below (259.05 LSB read 258 at every corner). This is the charge offset
+of the top-plate switches (``offset_error``, 0.14, 0.17 and 0.03 LSB near mid-scale at tt, ss_cold
+and ff_hot, larger near zero), which the model now carries. The run prints no model codes, so the
+model was not compared with these samples. The smallest gate drive of the sampling switch for an
+in-range input was 95.5 % of the supply or more at every corner, and the input 0.1 V over VREF still
+had 92.1 % at ff_hot. The whole table of each corner is in ``build/slow_input/table.md`` after the
 run.

@@ -256,6 +256,9 @@ Runs outside CI, whose results are kept in `doc/`:
 - `python3 doc/plots.py` draws the datasheet's curves from the last `signoff run` (it needs
   matplotlib), and `python3 doc/datasheet_table.py --name RUN` writes its parameter table.
 
+The crossings and the trim sweep in `doc/` were run on the cells before the two-step cut of the
+bootstrap and the delay buffers on the driver bits, and were not run again.
+
 The tools write their own output to logs under `build/`: `build/netlist/CELL.log` for xschem,
 `build/cosim/vlnggen.log`, `build/model.log`, `build/layout/magic.log`, and `build/run/make.log`
 with the `convert` run in `build/run/make/spec/convert/tt/`. A failed step prints the end of its log.
@@ -281,7 +284,7 @@ stops before building if any of them is missing, or if Yosys lacks the slang fro
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells (`sar_dac.sch` is written by `sar_dac.py`) |
-| `spice/` | hand-written upper levels, `sar_analog.spice` and `stoat_sar.spice` |
+| `spice/` | hand-written upper levels, `sar_analog.spice` and `stoat_sar.spice`, and `wells.spice`, which wraps the kit's well diode |
 | `layout/` | the array's Magic script, its picture script and a wiring report |
 | `rtl/` | controller, thermometer decoder and the d_cosim wrapper |
 | `model/` | real-number model, trim procedure, tester and the controller's testbenches |
