@@ -1,10 +1,9 @@
 import sys
 
 from simulate import Corner, block_transient, run
-from measure.stress import (device_stress, instance_nodes, junction_forward, over_supply, parse_subckt, saved_nodes,
-                            worst_junction, worst_stress)
+from measure.stress import instance_nodes, over_supply, parse_subckt, ranked_junctions, ranked_stress, saved_nodes
 from measure.timing import report_vgs, sampling_vgs
-from measure.waveform import MeasureError, column, crossings, read_table
+from measure.waveform import MeasureError, column, crossings, read_table, value_at
 
 PERIOD = 1 / 1.2e6
 CYCLE = 4 * PERIOD  # two periods of tracking, two of conversion
@@ -115,7 +114,7 @@ try:
     lags, margins = [], []
     print("instant  vin (V)  gate (ns)  cut (ns)  vg at VDDA (ns)  second step (ns)  cut lag (ns)")
     for fall in falls:
-        vin = column(table, "v(vin)")[min(range(len(time)), key=lambda index: abs(time[index] - fall))]
+        vin = value_at(time, column(table, "v(vin)"), fall)
         gate = after("v(xtop.rst_d)", 0.1 * vdd, False, fall)
         cut = after("v(xboot.cut)", vdd / 2, True, fall)
         first = after("v(vg)", vdd + 0.1, False, fall) if vin > 0.1 else float("nan")
@@ -128,20 +127,20 @@ try:
     print(f"cut_lag_max_ns = {max(lags) * 1e9:.4f}")
     print(f"step_margin_ns = {min(margins) * 1e9:.4f}")
 
+    # The well diodes are rated to their breakdown, so only their forward bias is checked, as in stress.
     start = FIRST_RISE
-    ranked = sorted(((*device_stress(table, device, start), device[0]) for device in devices), reverse=True)
+    ranked = ranked_stress(table, [device for device in devices if device[1] != "diode"], start)
     print("The five largest terminal pairs:")
-    for volts, pair, when, name in ranked[:5]:
+    for volts, name, pair, when in ranked[:5]:
         print(f"{name:14} {pair:5} {volts:7.4f} V at {when * 1e6:.4f} us")
-    biased = sorted(((*found, device[0]) for device in devices
-                     if (found := junction_forward(table, device, start)) is not None), reverse=True)
+    biased = ranked_junctions(table, devices, start)
     print("The five largest forward biases:")
-    for volts, junction, when, name in biased[:5]:
+    for volts, name, junction, when in biased[:5]:
         print(f"{name:14} {junction:13} {volts:7.4f} V at {when * 1e6:.4f} us")
-    volts, device, pair, when = worst_stress(table, devices, start=start)
+    volts, device, pair, when = ranked[0]
     print(f"largest at {device}, {pair}, {when * 1e6:.4f} us")
     print(f"over_supply_v = {over_supply(volts, vdd):.4f}")
-    forward, device, junction, when = worst_junction(table, devices, start=start)
+    forward, device, junction, when = biased[0]
     print(f"worst junction at {device}, {junction}, {when * 1e6:.4f} us")
     print(f"junction_forward_v = {forward:.4f}")
     vgs = sampling_vgs(time, rst, column(table, "v(vg)"), column(table, "v(vin)"), vdd / 2)

@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from simulate import ROOT, Corner, deck_head, macro_drive, macro_transient, run
-from measure.stress import (device_stress, instance_nodes, junction_forward, logical_lines, over_supply, parse_subckt,
-                            saved_nodes, split_instance, worst_junction, worst_stress)
+from measure.stress import (instance_nodes, logical_lines, over_supply, parse_subckt, ranked_junctions, ranked_stress,
+                            saved_nodes, split_instance)
 from measure.timing import report_vgs, sampling_vgs
 from measure.waveform import MeasureError, column, read_table
 
@@ -81,28 +81,27 @@ run(corner, "stress", deck)
 
 try:
     table = read_table(corner.folder / "stress.txt")
-    volts, device, pair, when = worst_stress(table, transistors, start=RELEASE)
-    ranked = sorted(((*device_stress(table, each, RELEASE), each[0]) for each in transistors), reverse=True)
-    forward, biased, junction, biased_when = worst_junction(table, devices, start=RELEASE)
-    junctions = sorted(((*found, each[0]) for each in devices
-                        if (found := junction_forward(table, each, RELEASE)) is not None), reverse=True)
+    ranked = ranked_stress(table, transistors, start=RELEASE)
+    volts, device, pair, when = ranked[0]
+    junctions = ranked_junctions(table, devices, start=RELEASE)
+    forward, biased, junction, biased_when = junctions[0]
     vgs = sampling_vgs(table["time"], column(table, "v(xdut.rst)"), column(table, "v(xdut.xana.vg)"), column(table, "v(vin)"),
                        vdd / 2)
 except MeasureError as problem:
     sys.exit(f"stress: {problem}")
 
 print(f"Corner {corner.name}, {len(devices)} devices, the ten worst:")
-for each_volts, each_pair, each_when, each_name in ranked[:10]:
+for each_volts, each_name, each_pair, each_when in ranked[:10]:
     print(f"{each_name:28} {each_pair:5} {each_volts:7.4f} V at {each_when * 1e6:.4f} us")
 print(f"largest_v = {volts:.4f}")
 print(f"largest at {device}, {pair}, {when * 1e6:.4f} us")
 print(f"over_supply_v = {over_supply(volts, vdd):.4f}")
 for cell, marker in (("boot", ".xboot."), ("drv", ".xd"), ("topsw", ".xtop.")):
-    each_volts, each_pair, each_when, each_name = next(entry for entry in ranked if marker in entry[3])
+    each_volts, each_name, each_pair, each_when = next(entry for entry in ranked if marker in entry[1])
     print(f"largest in {each_name}, {each_pair}, {each_when * 1e6:.4f} us")
     print(f"{cell}_over_supply_v = {over_supply(each_volts, vdd):.4f}")
 print("The five largest forward biases:")
-for each_volts, each_junction, each_when, each_name in junctions[:5]:
+for each_volts, each_name, each_junction, each_when in junctions[:5]:
     print(f"{each_name:28} {each_junction:13} {each_volts:7.4f} V at {each_when * 1e6:.4f} us")
 print(f"worst junction at {biased}, {junction}, {biased_when * 1e6:.4f} us")
 print(f"junction_forward_v = {forward:.4f}")

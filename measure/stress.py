@@ -92,18 +92,20 @@ def device_stress(table, device, start=0.0):
     return best
 
 
-def worst_stress(table, devices, start=0.0):
-    """The device with the largest voltage across two of its terminals: (volts, device, pair, time)."""
+def ranked_stress(table, devices, start=0.0):
+    """Every device with a terminal pair off ground, largest voltage first: [(volts, device, pair, time)]."""
     if not devices:
         raise MeasureError("no device to check")
-    worst = None
-    for device in devices:
-        volts, pair, when = device_stress(table, device, start)
-        if pair is not None and (worst is None or volts > worst[0]):
-            worst = (volts, device[0], pair, when)
-    if worst is None:
+    found = [(volts, device[0], pair, when) for device in devices
+             for volts, pair, when in [device_stress(table, device, start)] if pair is not None]
+    if not found:
         raise MeasureError("every device sits on ground alone")
-    return worst
+    return sorted(found, key=lambda entry: entry[0], reverse=True)
+
+
+def worst_stress(table, devices, start=0.0):
+    """The device with the largest voltage across two of its terminals: (volts, device, pair, time)."""
+    return ranked_stress(table, devices, start)[0]
 
 
 def over_supply(volts, supply):
@@ -150,13 +152,16 @@ def junction_forward(table, device, start=0.0):
     return best
 
 
+def ranked_junctions(table, devices, start=0.0):
+    """Every device with a junction, largest forward bias first: [(volts, device, junction, time)]."""
+    found = [(volts, device[0], junction, when) for device in devices
+             for result in [junction_forward(table, device, start)] if result is not None
+             for volts, junction, when in [result]]
+    if not found:
+        raise MeasureError("no device with a junction to check")
+    return sorted(found, key=lambda entry: entry[0], reverse=True)
+
+
 def worst_junction(table, devices, start=0.0):
     """The junction with the largest forward bias over all devices: (volts, device, junction, time)."""
-    worst = None
-    for device in devices:
-        found = junction_forward(table, device, start)
-        if found is not None and (worst is None or found[0] > worst[0]):
-            worst = (found[0], device[0], found[1], found[2])
-    if worst is None:
-        raise MeasureError("no device with a junction to check")
-    return worst
+    return ranked_junctions(table, devices, start)[0]

@@ -68,6 +68,12 @@ class StressTests(unittest.TestCase):
         with self.assertRaises(MeasureError):
             stress.device_stress(table, placed()[1], start=5e-9)
 
+    def test_ranked_largest_first(self):
+        table = read_table(CASES / "stress_table.txt")
+        ranked = stress.ranked_stress(table, placed()[:2])
+        self.assertEqual([(name, pair) for _, name, pair, _ in ranked], [("x1.XM1", "g-b"), ("x1.XM2", "d-s")])
+        self.assertEqual(ranked[0], stress.worst_stress(table, placed()[:2]))
+
     def test_over_supply(self):
         self.assertAlmostEqual(stress.over_supply(2.5, 1.8), 0.7)
         self.assertEqual(stress.over_supply(1.7, 1.8), 0.0)
