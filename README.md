@@ -197,9 +197,11 @@ oversubscribed. The whole `.ci/run` took 44.3 minutes of wall time and 178 core-
 included. The sums below are wall times of runs that shared the cores, so they add up to more. The
 run before it, on the commit before the last change to `sndr`, `model` and `boundary`, with four
 runs beside it, took 35.5 minutes of wall time. Every bench's time-out is about three times its
-longest run below. A last clean-clone run of the final commit, started at 23:11 UTC with exactly four
-single-thread ngspice runs beside it throughout, gave the same figures row for row in 39.1 minutes of
-wall time and 178 core-minutes of CPU, with `convert` at 11.0 minutes a corner at most.
+longest run below. A clean-clone run started at 23:11 UTC with exactly four single-thread ngspice
+runs beside it throughout gave the same figures row for row in 39.1 minutes of wall time and 178
+core-minutes of CPU. A last one, of the commit that ranks the stress figures once instead of twice,
+started at 23:57 UTC in the same way, gave the same figures again in 36.9 minutes of wall time and
+162 core-minutes of CPU, with `convert` at 9.5 minutes a corner at most.
 
 | Bench | Runs | Longest run | Sum (wall minutes) |
 |---|---|---|---|
