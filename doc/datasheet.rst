@@ -3,9 +3,10 @@ stoat-sar datasheet
 
 stoat-sar is a 10-bit, 100 kS/s successive-approximation ADC hard macro for SKY130, built for
 wearable biopotential and patch-sensor chips. It converts one single-ended input between 0 V and
-VREF, with VREF tied to the analog supply, and its analog blocks draw about 2.4 uW at 1.8 V. A
-split-segmented capacitor DAC samples on its MSB bottom plates through a bootstrapped switch, and a
-four-bit trim array on the bridge's LSB side is set once in production by the trim procedure.
+VREF, with VREF tied to the analog supply, and its analog blocks draw about 2.4 uW at 1.8 V and
+25 C on typical devices. A split-segmented capacitor DAC samples on its MSB bottom plates through a
+bootstrapped switch, and a four-bit trim array on the bridge's LSB side is set once in production
+by the trim procedure.
 
 Every figure below comes from the clean-clone run of ``.ci/run`` started at 22:10 UTC on 2026-12-25, unless
 a line names another run. The curves come from the same run, drawn by ``doc/plots.py``. Its source is given as in
@@ -110,15 +111,16 @@ Key parameters
 
 Min, typ and max are taken over the three corners (tt, ss_cold at 1.62 V and -20 C, ff_hot at
 1.98 V and 85 C) and, for rows with mismatch, over 8 fixed-seed samples at each. Typ is the tt
-value, or the median of the tt samples.
+value, or the median of the tt samples. A row measured at tt alone gives only its typ.
 
 .. include:: datasheet_figures.rst
 
-The analog blocks draw 2.38 uW at tt. Beside them, the reference draws 0.57 uW, the interface
-buffers 0.22 uW, and the controller 1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's
-switching activity). With the worst SNDR of 59.24 dB (ENOB 9.55, at ff_hot), the Walden figure of
-merit P / (2^ENOB fs) is 32 fJ per conversion step from the analog power, and 59 fJ with the
-reference and the controller added. The controller's layout passes the stock flow with no
+The analog blocks draw 2.38 uW at tt. At the fast corner and 85 C, leakage takes the analog blocks
+above 5 uW (the ``power`` bench, run at ff_hot outside CI). Beside them, the reference draws 0.57 uW and the interface buffers 0.22 uW, at a
+mid-scale input with the outputs unloaded. Both depend on the codes converted. The controller draws
+1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's switching activity). With the
+worst SNDR of 59.24 dB (ENOB 9.55, at ff_hot), the Walden figure of merit P / (2^ENOB fs) is 32 fJ
+per conversion step from the analog power, and 59 fJ with the reference and the controller added. The controller's layout passes the stock flow with no
 violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
 derate.
 

@@ -113,15 +113,15 @@
      - LSB
      - whole macro (ff_hot, ss_cold, tt)
    * - Analog power at 100 kS/s, reference excluded
+     - 
      - 2.38
-     - 2.38
-     - 2.38
+     - 
      - uW
      - whole macro (tt)
    * - Controller power from OpenSTA at the same run's activity
+     - 
      - 1.48
-     - 1.48
-     - 1.48
+     - 
      - uW
      - synthesised controller (tt)
    * - Largest device voltage over the supply (not met, limit 0.1 V)

@@ -56,8 +56,17 @@ def read_values(path):
 def summary(points):
     """Least, typical (tt, or the median of the tt samples) and greatest of a row's values."""
     numbers = [value for _, value in points]
-    typical = [value for where, value in points if where.split()[0].rstrip(",") == "tt"]
-    return min(numbers), statistics.median(typical) if typical else None, max(numbers)
+    typical = [value for where, value in points if corner(where) == "tt"]
+    middle = statistics.median(typical) if typical else None
+
+    # a row run at tt alone has no spread over the corners to give
+    if len(typical) == len(numbers):
+        return None, middle, None
+    return min(numbers), middle, max(numbers)
+
+
+def corner(where):
+    return where.split()[0].rstrip(",")
 
 
 def number(value):
@@ -77,7 +86,7 @@ def main():
         if row not in values:
             sys.exit(f"datasheet table: no values of row {row}")
         least, typical, greatest = summary(values[row])
-        where = sorted({where.split()[0].rstrip(",") for where, _ in values[row]})
+        where = sorted({corner(where) for where, _ in values[row]})
         lines += [f"   * - {parameter}", f"     - {number(least)}", f"     - {number(typical)}",
                   f"     - {number(greatest)}", f"     - {unit}", f"     - {source} ({', '.join(where)})"]
     (ROOT / "doc" / "datasheet_figures.rst").write_text("\n".join(lines) + "\n")

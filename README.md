@@ -2,8 +2,9 @@
 
 stoat-sar is a 10-bit, 100 kS/s single-ended successive-approximation ADC hard macro on SKY130,
 for wearable biopotential and patch-sensor chips where converter power sets battery life. Its
-analog blocks draw 5 uW or less from a 1.62 to 1.98 V supply, over -20 to 85 C. Every device is
-a 1.8 V kit device.
+analog blocks draw 2.38 uW at typical, 1.8 V and 25 C, within the specification's 5 uW there.
+Leakage in fast silicon at 85 C takes them above 5 uW (the `power` bench, run at ff_hot outside
+CI). Every device is a 1.8 V kit device.
 
 The converter samples on the bottom plates of a split-segmented capacitor DAC. Thirty-one unary
 MSB units and one sample-only unit take the input through bootstrapped switches while the top
@@ -161,9 +162,10 @@ input steps by full scale 5 ns after each of their sampling instants.
 | 735 | 1.29287 | 735 | 735 | 735 |
 | 1015 | 1.78506 | 1015 | 1015 | 1015 |
 
-Power at tt in the `power` run: 2.38 uW in the analog blocks, 0.57 uW from the reference, 0.22 uW in
-the kit buffers of the controller interface (the driver bits now pass through delay buffers), and
-1.48 uW in the controller from OpenSTA at the run's switching activity (a synthesised netlist without
+Power at tt in the `power` run: 2.38 uW in the analog blocks, 0.57 uW from the reference and 0.22 uW
+in the kit buffers of the controller interface (the driver bits now pass through delay buffers), at
+a mid-scale input with the outputs unloaded. Both depend on the codes converted. The controller draws
+1.48 uW, from OpenSTA at the run's switching activity (a synthesised netlist without
 clock tree or wiring). With the worst SNDR of 59.24 dB (ENOB 9.55), the Walden figure of merit is
 32 fJ per conversion step from the analog power, and 59 fJ with the reference and the controller
 added.
