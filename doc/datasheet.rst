@@ -116,13 +116,14 @@ value, or the median of the tt samples. A row measured at tt alone gives only it
 .. include:: datasheet_figures.rst
 
 The analog blocks draw 2.38 uW at tt. At the fast corner and 85 C, leakage takes the analog blocks
-above 5 uW (the ``power`` bench, run at ff_hot outside CI). Beside them, the reference draws 0.57 uW and the interface buffers 0.22 uW, at a
-mid-scale input with the outputs unloaded. Both depend on the codes converted. The controller draws
-1.48 uW (OpenSTA on the synthesised netlist at the ``power`` run's switching activity). With the
-worst SNDR of 59.24 dB (ENOB 9.55, at ff_hot), the Walden figure of merit P / (2^ENOB fs) is 32 fJ
-per conversion step from the analog power, and 59 fJ with the reference and the controller added. The controller's layout passes the stock flow with no
-violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both with a 5 %
-derate.
+above 5 uW (the ``power`` bench, run at ff_hot outside CI). Beside them, the reference draws
+0.57 uW and the interface buffers 0.22 uW, at a mid-scale input with the outputs unloaded. Both
+depend on the codes converted. The controller draws 1.48 uW (OpenSTA on the synthesised netlist at
+the ``power`` run's switching activity). With the worst SNDR of 59.24 dB (ENOB 9.55, at ff_hot),
+the Walden figure of merit P / (2^ENOB fs) is 32 fJ per conversion step from the analog power, and
+59 fJ with the reference and the controller added. The controller's layout passes the stock flow
+with no violation, with 0.738 ns of slack at the slow corner and 0.105 ns at the fast one, both
+with a 5 % derate.
 
 Two rows are not met. The device-voltage row: a plate held at a rail is pushed about 0.23 V past it
 through the floating top plate when a group of plates switches, so the drivers' devices see up to

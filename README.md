@@ -165,8 +165,8 @@ input steps by full scale 5 ns after each of their sampling instants.
 Power at tt in the `power` run: 2.38 uW in the analog blocks, 0.57 uW from the reference and 0.22 uW
 in the kit buffers of the controller interface (the driver bits now pass through delay buffers), at
 a mid-scale input with the outputs unloaded. Both depend on the codes converted. The controller draws
-1.48 uW, from OpenSTA at the run's switching activity (a synthesised netlist without
-clock tree or wiring). With the worst SNDR of 59.24 dB (ENOB 9.55), the Walden figure of merit is
+1.48 uW, from OpenSTA at the run's switching activity (a synthesised netlist without clock tree or
+wiring). With the worst SNDR of 59.24 dB (ENOB 9.55), the Walden figure of merit is
 32 fJ per conversion step from the analog power, and 59 fJ with the reference and the controller
 added.
 
